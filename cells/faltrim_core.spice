@@ -1,0 +1,117 @@
+.include faltrim_trim.spice
+
+.subckt faltrim_core vdd vss en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n pdrv pgate pcas ncas ngate
+
+* MODE LOGIC
+* tmode floats when the tester is away, so a long NMOS pulls it low. L = 10 because the ss
+* model of nfet_01v8 at L = 20 evaluates to NaN with VDS = 0.
+XMtpd tmode vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMen2p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen2n enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* testb = NAND(tmode, enb) is low only in test mode (en = 0, tmode = 1)
+XMt1p testb tmode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt2p testb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMt1n testb tmode tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt2n tn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* M1, EIGHT UNITS
+* W/L = 20 at 10 uA puts gm/ID near 10, and L = 4 buys the area for 0.7 mV of VT offset against M2.
+XM1a n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1b n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1c n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1d n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1e n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1f n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1g n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1h n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* M2 = 4 M1, 32 UNITS, BODY AT ITS OWN SOURCE
+XM2_0 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_1 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_2 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_3 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_4 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_5 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_6 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_7 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_8 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_9 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_10 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_11 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_12 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_13 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_14 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_15 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_16 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_17 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_18 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_19 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_20 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_21 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_22 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_23 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_24 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_25 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_26 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_27 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_28 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_29 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_30 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2_31 n2 pgate rbot rbot sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* R WITH ITS TRIM
+Xtrim vdd rbot vdd vss t5 t4 t3 t2 t1 t0 faltrim_trim
+
+* PMOS CASCODES
+* VSD of M1 plus VSD of its cascode equals VSG of M1, only 0.47 V at ff and 85 C. W/L = 40 puts the
+* cascode VSG about 60 mV below M1's, so the drop across Rbp splits that sum about evenly.
+XMC1 pdrv pcas n1 n1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC2 ncas pcas n2 n2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* CASCODE BIAS RESISTORS
+* They set each cascode gate a fixed drop beyond its mirror gate and scale with R over corners.
+* Rbp is 15 kOhm (0.15 V at 10 uA) for the PMOS side's narrow room, Rbn 30 kOhm (0.3 V).
+XRbp pdrv pcas vss sky130_fd_pr__res_high_po w=0.69 l=30.73
+XRbn ncas ngate vss sky130_fd_pr__res_high_po w=0.69 l=62.58
+
+* NMOS CASCODES
+* W/L = 10 runs them near weak inversion, so VGS falls below that of M3 and leaves M3 0.25 V of VDS.
+XMC3 ngate ncas n3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC4 pcas ncas n4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NMOS 1:1 MIRROR, FOUR UNITS EACH
+* W/L = 1 at L = 8 keeps vdsat near 0.14 V, and 256 um2 a side holds the mirror error near 0.3% sigma.
+XM3a n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3b n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3c n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3d n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4a n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4b n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4c n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4d n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* POWER-DOWN
+* en = 0 pulls pgate and pcas to vdd and ngate and ncas to vss (PMOS on at enp low, NMOS on at enb high).
+XMoff1 pgate enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff2 pcas enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff3 ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff4 ncas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FORCE AND KELVIN SWITCHES
+* PMOS, closed at testb low; the ends of R sit within 0.1 V of vdd, so a PMOS passes them fully.
+* Standard VT keeps their leakage negligible while the core runs.
+XMf tforce testb rbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsn tsense_n testb rbot vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp tsense_p testb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cw_pgate pgate vss 30f
+Cw_pdrv pdrv vss 10f
+Cw_pcas pcas vss 20f
+Cw_ncas ncas vss 15f
+Cw_ngate ngate vss 15f
+Cw_rbot rbot vss 10f
+
+.ends faltrim_core
