@@ -1,0 +1,39 @@
+core start-up from a supply ramp
+.param code=32
+.param tramp=1e-6
+.csparam tramp={tramp}
+.include benches/fixture.spice
+
+* SUPPLY RAMP, EN TIED HIGH
+Vsup vsup 0 pwl(0 0 {tramp} {vdd})
+Rsup vsup vdd 0.5
+Ren vdd en 1k
+Rtmode tmode 0 1G
+Rtforce tforce 0 1G
+Rtsense_p tsense_p 0 1G
+Rtsense_n tsense_n 0 1G
+
+* TAPS
+Vtap1 itap1 0 1.0
+Vtap2 itap2 0 1.0
+Vtap3 itap3 0 1.0
+Vtap4 itap4 0 1.0
+Cvbn vbn 0 1p
+Cvcn vcn 0 1p
+Cvcp vcp 0 1p
+
+* Default tolerances let the high-impedance cascode nodes wander by 3% of the current.
+.option reltol=1e-5 abstol=1e-14 vntol=1e-7
+
+.control
+save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+let tstop = tramp + 40e-6
+tran 10n $&tstop 0 0.2u
+let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata current.txt core_current
+echo "t0 = $&tramp"
+.endc
+.end

@@ -1,0 +1,32 @@
+core current over the supply range
+.param code=32
+.include benches/fixture.spice
+
+* SUPPLY SWEPT, EN TIED HIGH
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Ren vdd en 1k
+Rtmode tmode 0 1G
+Rtforce tforce 0 1G
+Rtsense_p tsense_p 0 1G
+Rtsense_n tsense_n 0 1G
+
+* TAPS
+Vtap1 itap1 0 1.0
+Vtap2 itap2 0 1.0
+Vtap3 itap3 0 1.0
+Vtap4 itap4 0 1.0
+Cvbn vbn 0 1p
+Cvcn vcn 0 1p
+Cvcp vcp 0 1p
+
+.control
+save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+dc vsup 1.62 1.98 0.01
+let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata supply.txt core_current
+.endc
+.end

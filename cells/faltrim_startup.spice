@@ -1,0 +1,27 @@
+.subckt faltrim_startup vdd vss en pgate pcas ncas ngate
+
+* ENABLE
+XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SENSE
+* A copy of one M3 unit sinks a quarter of the M2 branch current (about 2.3 uA at tt) against a
+* weak pull-up of under 1 uA, so kick falls once the core runs and rises while it does not.
+XMpu kick enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMoff kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkinvp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkinvn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* KICK
+* pgate is pulled down and ncas lifted together. pcas follows pgate through Rbp and ngate follows
+* ncas through Rbn, so both cascode stacks open at once. Standard VT and L = 2 keep the idle
+* leakage into pgate and ncas below 0.1% of the core current at ff and 85 C.
+XMk1 pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMk2 ncas kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+Cw_kick kick vss 10f
+Cw_kickb kickb vss 5f
+
+.ends faltrim_startup

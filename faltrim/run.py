@@ -1,0 +1,213 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from faltrim import measure
+from faltrim.session import SpiceError, error_lines
+from faltrim.trim import DieRejected, ROOT, error_percent, signoff_setup, trim_die
+
+FIGURE_PATTERN = re.compile(
+    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
+)
+CODE_PATTERN = re.compile(r"^\s*\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A bench that could not give its figures."""
+
+
+# FILES
+
+def read_columns(path, columns):
+    """Return the numeric rows of a wrdata file as an array with the given columns."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            continue
+        if len(values) != columns:
+            raise BenchError(f"{path.name}: a row has {len(values)} columns, not {columns}")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{path.name} holds no data")
+    return np.array(rows)
+
+
+def parse_figures(lines):
+    """Return the `name = number` lines of a log as a dict, in order."""
+    figures = {}
+    for line in lines:
+        match = FIGURE_PATTERN.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# POST FUNCTIONS
+
+def post_settling(folder, figures):
+    """Settling of the core current, for startup and wake.
+
+    The deck prints `t0 = seconds` (the end of the supply ramp, or the enable edge)
+    and writes current.txt with `wrdata current.txt ICORE` after `set wr_singlescale`:
+    two columns, time in s and the core current in A, positive as it flows.
+    """
+    if "t0" not in figures:
+        raise BenchError("the deck printed no t0")
+    data = read_columns(Path(folder) / "current.txt", 2)
+    seconds, final = measure.settling_time(data[:, 0], data[:, 1], figures["t0"])
+    return {"t99_us": seconds * 1e6, "final_ua": final * 1e6}
+
+
+def post_loop(folder, figures):
+    """Peak loop gain across pdrv and pgate by double injection.
+
+    The deck breaks the loop with two sources that meet at a node x,
+    `Vinj x pdrv dc 0 ac 1` and `Vf x pgate dc 0`, and injects `Iinj 0 x dc 0 ac 0`.
+    It runs one AC analysis as it stands (voltage injection), then sets Vinj to ac 0
+    and Iinj to ac 1 and runs a second (current injection). tian.txt, written by wrdata
+    after `set wr_singlescale`, holds nine columns: frequency in Hz, then the real and
+    imaginary parts of
+      1. v(pgate) in the first run
+      2. v(pdrv) in the first run
+      3. i(vf) in the second run
+      4. i(vinj) in the second run
+    for example `wrdata tian.txt ac1.forward_voltage ac1.return_voltage i(vf) i(vinj)`
+    after `let forward_voltage = v(pgate)` and `let return_voltage = v(pdrv)` in the
+    first run.
+    """
+    data = read_columns(Path(folder) / "tian.txt", 9)
+    pairs = [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(4)]
+    return {"tmax": measure.peak_loop_gain(*pairs)}
+
+
+def post_supply(folder, figures):
+    """Core current drift over supply.
+
+    supply.txt, written by wrdata after `set wr_singlescale`, holds two columns: vdd in V
+    across 1.62 V to 1.98 V (1.8 V included or straddled) and the core current in A.
+    """
+    data = read_columns(Path(folder) / "supply.txt", 2)
+    return {"drift_pct": measure.supply_drift(data[:, 0], data[:, 1])}
+
+
+def post_whole(folder, figures):
+    """Worst gm error of the four OTA input pairs from the deck's gm1..gm4 in S."""
+    names = [f"gm{index}" for index in range(1, 5)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError("the deck printed no " + ", ".join(missing))
+    return {"gm_err_pct": measure.gm_error([figures[name] for name in names])}
+
+
+POST = {
+    "startup": post_settling,
+    "wake": post_settling,
+    "loop": post_loop,
+    "supply": post_supply,
+    "whole": post_whole,
+}
+
+
+# DECK
+
+def compose_deck(deck_text, header_path, netlist_path, code):
+    """Return the bench deck with the header, the cells and the trimmed code."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise BenchError("the deck is empty")
+    title, body = lines[0], lines[1:]
+    while body and not body[-1].strip():
+        body.pop()
+    if body and body[-1].strip().lower() == ".end":
+        body.pop()
+    replaced = 0
+    for index, line in enumerate(body):
+        if CODE_PATTERN.match(line):
+            body[index] = f".param code={code}"
+            replaced += 1
+    if replaced != 1:
+        raise BenchError(f"the deck has {replaced} `.param code=` lines, not one")
+    out = [title, f".include {header_path}", f".include {netlist_path}"] + body + [".end"]
+    return "\n".join(out) + "\n"
+
+
+def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "benches"):
+    """Run benches/BENCH.sp at a code in its own ngspice process and return its figures."""
+    folder = Path(folder)
+    deck = Path(decks) / f"{bench}.sp"
+    if not deck.exists():
+        raise BenchError(f"{deck} does not exist")
+    text = compose_deck(deck.read_text(), Path(header_path).resolve(), Path(netlist_path).resolve(), code)
+    (folder / f"{bench}.sp").write_text(text)
+    log = folder / f"{bench}.log"
+    with open(log, "w") as output:
+        process = subprocess.run(
+            ["ngspice", "-b", f"{bench}.sp"],
+            cwd=folder, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+        )
+    lines = log.read_text(errors="replace").splitlines()
+    errors = error_lines(lines)
+    if errors:
+        raise SpiceError(f"{bench}: " + " | ".join(errors[:5]))
+    if process.returncode != 0:
+        raise SpiceError(f"{bench}: ngspice exited with {process.returncode}, see {log}")
+    return parse_figures(lines)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m faltrim.run", description="Trim this die, then run one bench at its code."
+    )
+    parser.add_argument("bench")
+    arguments = parser.parse_args(argv)
+    header, netlist, folder, init_folder = signoff_setup()
+
+    try:
+        result, true_resistance = trim_die(header, netlist, folder, init_folder)
+    except DieRejected as rejection:
+        if arguments.bench == "trim" and rejection.code is not None:
+            print(f"code = {rejection.code}")
+            print(f"residual_pct = {100 * rejection.residual:.4f}")
+        print(f"die rejected: {rejection}", file=sys.stderr)
+        return 2
+    except SpiceError as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    if arguments.bench == "trim":
+        print(f"r_err_pct = {error_percent(true_resistance):.4f}")
+        print(f"code = {result.code}")
+        print(f"residual_pct = {100 * result.residual:.4f}")
+        return 0
+
+    try:
+        figures = run_deck(arguments.bench, result.code, header, netlist, folder)
+        post = POST.get(arguments.bench)
+        if post:
+            figures.update(post(folder, figures))
+    except (SpiceError, BenchError, measure.MeasureError) as error:
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if name != "code":
+            print(f"{name} = {value:.10g}")
+    print(f"code = {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
