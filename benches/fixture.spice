@@ -17,5 +17,3 @@ Rb0 b0 t0 1k
 * OTA INPUT COMMON MODE
 Vcm cm 0 0.6
 Rcm cm vcmi 10k
-
-Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim

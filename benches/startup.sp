@@ -3,6 +3,7 @@ core start-up from a supply ramp
 .param tramp=1e-6
 .csparam tramp={tramp}
 .include benches/fixture.spice
+Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
 * SUPPLY RAMP, EN TIED HIGH
 Vsup vsup 0 pwl(0 0 {tramp} {vdd})

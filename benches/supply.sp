@@ -1,6 +1,7 @@
 core current over the supply range
 .param code=32
 .include benches/fixture.spice
+Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
 * SUPPLY SWEPT, EN TIED HIGH
 Vsup vsup 0 {vdd}

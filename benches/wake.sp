@@ -3,6 +3,7 @@ core wake-up from power-down
 .param twake=5u
 .csparam twake={twake}
 .include benches/fixture.spice
+Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
 * SUPPLY ON, EN RISING FROM POWER-DOWN
 Vsup vsup 0 {vdd}

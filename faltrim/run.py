@@ -8,7 +8,13 @@ import numpy as np
 
 from faltrim import measure
 from faltrim.session import SpiceError, error_lines
-from faltrim.trim import DieRejected, ROOT, error_percent, signoff_setup, trim_die
+from faltrim.trim import (
+    ROOT,
+    DieRejected,
+    error_percent,
+    signoff_setup,
+    trim_die,
+)
 
 FIGURE_PATTERN = re.compile(
     r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
@@ -122,8 +128,8 @@ POST = {
 
 # DECK
 
-def compose_deck(deck_text, header_path, netlist_path, code):
-    """Return the bench deck with the header, the cells and the trimmed code."""
+def compose_deck(deck_text, header_path, includes, code):
+    """Return the bench deck with the header, the cell includes and the trimmed code."""
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError("the deck is empty")
@@ -139,7 +145,7 @@ def compose_deck(deck_text, header_path, netlist_path, code):
             replaced += 1
     if replaced != 1:
         raise BenchError(f"the deck has {replaced} `.param code=` lines, not one")
-    out = [title, f".include {header_path}", f".include {netlist_path}"] + body + [".end"]
+    out = [title, f".include {header_path}"] + list(includes) + body + [".end"]
     return "\n".join(out) + "\n"
 
 
@@ -149,7 +155,8 @@ def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "bench
     deck = Path(decks) / f"{bench}.sp"
     if not deck.exists():
         raise BenchError(f"{deck} does not exist")
-    text = compose_deck(deck.read_text(), Path(header_path).resolve(), Path(netlist_path).resolve(), code)
+    includes = [f".include {Path(netlist_path).resolve()}"]
+    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code)
     (folder / f"{bench}.sp").write_text(text)
     log = folder / f"{bench}.log"
     with open(log, "w") as output:
@@ -173,6 +180,7 @@ def main(argv=None):
         prog="python3 -m faltrim.run", description="Trim this die, then run one bench at its code."
     )
     parser.add_argument("bench")
+    parser.add_argument("--decks", default=ROOT / "benches", help="folder of the plain decks")
     arguments = parser.parse_args(argv)
     header, netlist, folder, init_folder = signoff_setup()
 
@@ -195,7 +203,7 @@ def main(argv=None):
         return 0
 
     try:
-        figures = run_deck(arguments.bench, result.code, header, netlist, folder)
+        figures = run_deck(arguments.bench, result.code, header, netlist, folder, arguments.decks)
         post = POST.get(arguments.bench)
         if post:
             figures.update(post(folder, figures))

@@ -196,7 +196,7 @@ class Session:
 
     def load(self, lines):
         """Load a circuit from its lines, a title first."""
-        lines = [line for line in lines]
+        lines = list(lines)
         if not lines or lines[-1].strip().lower() != ".end":
             lines.append(".end")
         array = (ctypes.c_char_p * (len(lines) + 1))()

@@ -71,7 +71,7 @@ def trim_search(read_resistance, target=R_TARGET_OHM):
     def read(code):
         if code not in readings:
             value = float(read_resistance(code))
-            if not value > 0 or value != value:
+            if not value > 0:
                 raise DieRejected(f"reading {value} ohm at code {code}", readings)
             readings[code] = value
         return readings[code]
@@ -179,12 +179,24 @@ def trim_header(header_text):
     return "\n".join(lines) + "\n"
 
 
+def netlist_includes(netlist_path, top=ROOT / "cells" / "faltrim.spice"):
+    """Return the .include lines for the cells, adding the top cell when the netlist lacks it.
+
+    signoff lists only the leaf blocks as cells, so its netlist may hold no faltrim.
+    """
+    netlist_path = Path(netlist_path).resolve()
+    lines = [f".include {netlist_path}"]
+    if not re.search(r"^\s*\.subckt\s+faltrim\s", netlist_path.read_text(), re.IGNORECASE | re.MULTILINE):
+        lines.append(f".include {Path(top).resolve()}")
+    return lines
+
+
 def trim_deck(header_path, netlist_path):
     """Return the lines of the test-mode deck around the macro."""
     lines = [
         "faltrim production trim",
         f".include {header_path}",
-        f".include {netlist_path}",
+        *netlist_includes(netlist_path),
         "Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 "
         "itap4 vbn vcn vcp faltrim",
         f"Vdd vdd 0 {TRIM_SUPPLY}",
@@ -229,7 +241,7 @@ class Die:
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "trim_header.spice"
         header.write_text(trim_header(Path(header_path).read_text()))
-        deck = trim_deck(header.resolve(), Path(netlist_path).resolve())
+        deck = trim_deck(header.resolve(), netlist_path)
         (folder / "trim.sp").write_text("\n".join(deck) + "\n")
         self.session = Session(init_folder)
         behaviour = self.session.variable("ngbehavior")
@@ -285,7 +297,7 @@ def trim_die(header_path, netlist_path, folder, init_folder=None, target=R_TARGE
         result = trim_search(read, target)
         true_resistance = die.true_resistance(result.code)
     finally:
-        log = [line for line in die.session.log]
+        log = list(die.session.log)
         log += [f"reading code {code} = {value:.4f} ohm" for code, value in readings.items()]
         (Path(folder) / "trim.log").write_text("\n".join(log) + "\n")
     return result, true_resistance
@@ -334,9 +346,13 @@ def main(argv=None):
     if arguments.corner:
         name = arguments.corner + (f"_{arguments.seed}" if arguments.seed is not None else "")
         folder = Path(arguments.dir or ROOT / "build" / "trim" / name)
-        header, netlist, init_folder = standalone_setup(
-            arguments.corner, arguments.seed, folder, arguments.stubs
-        )
+        try:
+            header, netlist, init_folder = standalone_setup(
+                arguments.corner, arguments.seed, folder, arguments.stubs
+            )
+        except (OSError, KeyError, ValueError) as error:
+            print(f"cannot build the trim deck: {error}", file=sys.stderr)
+            return 1
     else:
         header, netlist, folder, init_folder = signoff_setup()
 

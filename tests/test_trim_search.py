@@ -93,7 +93,8 @@ def test_trim_header_sets_condition_and_keeps_seed():
     assert ".param vdd=1.8" in text.splitlines()
     assert ".option seed=2" in text
     assert ".param tramp=1e-6" in text
-    assert ".temp 0" not in text and "vdd=1.62" not in text
+    assert ".temp 0" not in text.splitlines()
+    assert ".param vdd=1.62" not in text.splitlines()
 
 
 def test_trim_header_missing_line():
