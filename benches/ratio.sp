@@ -1,22 +1,14 @@
 faltrim tap ratio
-.include cells/faltrim.spice
 .param code=32
 .csparam code={code}
+.include benches/fixture.spice
 
 * SUPPLY AND PINS
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vtmode tmode 0 0
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Ren vdd en 1k
+Rtmode tmode 0 1G
 Rtforce tforce 0 1G
-Vcmi vcmi 0 0.6
-
-* TRIM CODE
-Vt5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt0 t0 0 {vdd*(code-2*floor(code/2))}
 
 * TAPS HELD AT 1.0 V
 Vtap1 itap1 0 1.0

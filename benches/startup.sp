@@ -23,8 +23,6 @@ Cvbn vbn 0 1p
 Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
-* Default tolerances let the high-impedance cascode nodes wander by 3% of the current.
-.option reltol=1e-5 abstol=1e-14 vntol=1e-7
 
 .control
 save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -81,6 +81,12 @@ XMC2 ncas pcas n2 n2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.
 XRbp pdrv pcas vss sky130_fd_pr__res_high_po w=0.69 l=51.96
 XRbn ncas ngate vss sky130_fd_pr__res_high_po w=0.69 l=62.58
 
+* PCAS BYPASS
+* Without it the loop through pcas, the cascodes and the NMOS mirror rings at 1.3 MHz after a
+* 0.1 uA kick at tt and ss. 0.5 pF across Rbp already damps it; 1.8 pF gives a margin of four.
+* Its bottom plate sits on pdrv, the low-impedance diode side.
+XCbp pcas pdrv sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * NMOS CASCODES
 * W/L = 10 runs them near weak inversion, so VGS falls below that of M3 and leaves M3 0.25 V of VDS.
 XMC3 ngate ncas n3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

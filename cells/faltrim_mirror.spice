@@ -4,7 +4,8 @@
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PMOS COPY, EIGHT UNITS
+* PMOS COPY OF THE CORE CURRENT
+* Units of M1, and a cascode at M1's cascode density, so the copy sits at M1's VSD.
 XMcopya copy pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcopyb copy pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcopyc copy pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -16,41 +17,43 @@ XMcopyh copy pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd
 XMcopycas ncas pcas copy copy sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * REFERENCE
-XRcas ncas nref vss sky130_fd_pr__res_high_po w=0.69 l=56
-XMrefcas nref ncas refsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMref refsrc nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The reference current sets the cascode gate 0.29 V above nref through Rcas (30 kOhm at tt),
+* which holds every main unit at Vdsat + 0.1 V at ss and 0 C and needs no bias branch of its own.
+XRcas ncas nref vss sky130_fd_pr__res_high_po w=0.69 l=63
+XMrefcas nref ncas refsource vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMref refsource nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* TAP 1
-XMtap1a src1a nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas1a itap1 ncas src1a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMtap1b src1b nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas1b itap1 ncas src1b vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMtap1c src1c nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas1c itap1 ncas src1c vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMtap1d src1d nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas1d itap1 ncas src1d vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* TAP 2
-XMtap2a src2a nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas2a itap2 ncas src2a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMtap2b src2b nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas2b itap2 ncas src2b vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* TAP 3
-XMtap3a src3a nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas3a itap3 ncas src3a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* TAP 4
-XMtap4a src4a nref vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMcas4a itap4 ncas src4a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* TAP UNITS
+* Current mismatch in strong inversion falls as 1/L at a fixed current, so L = 10 sets the 2:1
+* spread (the ss model gives NaN at L = 20). W/L = 1.5 keeps Vdsat between
+* 0.17 V at ss and 0.28 V at ff. Each unit has its own cascode, W/L = 10 for a Vdsat of 0.08 V
+* to 0.13 V, so all units see the same VDS as the reference.
+XMtap1a source1a nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas1a itap1 ncas source1a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap1b source1b nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas1b itap1 ncas source1b vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap1c source1c nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas1c itap1 ncas source1c vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap1d source1d nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas1d itap1 ncas source1d vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap2a source2a nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas2a itap2 ncas source2a vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap2b source2b nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas2b itap2 ncas source2b vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap3 source3 nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas3 itap3 ncas source3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtap4 source4 nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcas4 itap4 ncas source4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * POWER-DOWN
-XMoff1 nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoff2 ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* en = 0 pulls both NMOS gate lines to vss. The core holds pgate at vdd, so the copy is off too.
+XMoffref nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoffcas ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_copy copy vss 10f
 Cw_ncas ncas vss 20f
 Cw_nref nref vss 30f
+Cw_enb enb vss 10f
 
 .ends faltrim_mirror

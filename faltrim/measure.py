@@ -6,6 +6,7 @@ MINIMUM_FINAL_CURRENT = 1e-6
 MINIMUM_POINTS = 20
 
 GM_TARGETS_SIEMENS = (200e-6, 100e-6, 50e-6, 50e-6)
+TRIM_CODES = 64
 
 
 class MeasureError(ValueError):
@@ -143,3 +144,30 @@ def gm_error(gms, targets=GM_TARGETS_SIEMENS):
     if np.any(gms <= 0):
         raise MeasureError("a gm is zero or negative")
     return float(np.max(100.0 * np.abs(gms / np.asarray(targets) - 1)))
+
+
+# TRIM ARRAY
+
+def code_dnl(resistances):
+    """Return the DNL of the 63 code steps of the trim array, in LSB, from R at codes 0 to 63.
+
+    The array's conductance G = 1/R rises in equal steps with the code, so the LSB is
+    the die's own average step (G63 - G0) / 63 and step k is the one from code k to k + 1.
+    """
+    resistances = _finite_array(resistances, "resistance")
+    if resistances.size != TRIM_CODES:
+        raise MeasureError(f"{resistances.size} readings for {TRIM_CODES} codes")
+    if np.any(resistances <= 0):
+        raise MeasureError("a resistance is zero or negative")
+    conductance = 1.0 / resistances
+    average = (conductance[-1] - conductance[0]) / (TRIM_CODES - 1)
+    if not average > 0:
+        raise MeasureError("R does not fall from the first code to the last")
+    return np.diff(conductance) / average - 1
+
+
+def dnl_figures(resistances):
+    """Return (largest |DNL|, smallest step, code where the worst step starts), in LSB."""
+    dnl = code_dnl(resistances)
+    worst_code = int(np.argmax(np.abs(dnl)))
+    return float(abs(dnl[worst_code])), float(np.min(dnl) + 1), worst_code

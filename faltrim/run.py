@@ -12,6 +12,7 @@ from faltrim.trim import (
     ROOT,
     DieRejected,
     error_percent,
+    read_array,
     signoff_setup,
     trim_die,
 )
@@ -173,16 +174,38 @@ def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "bench
     return parse_figures(lines)
 
 
+# TRIM ARRAY
+
+def run_dnl(header, netlist, folder, init_folder):
+    """DNL of the trim array over all 64 codes, read by the tester in one session."""
+    readings = read_array(header, netlist, folder, init_folder)
+    worst, smallest, code = measure.dnl_figures(readings)
+    return {"worst_lsb": worst, "min_step_lsb": smallest, "worst_code": code}
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m faltrim.run", description="Trim this die, then run one bench at its code."
+        prog="python3 -m faltrim.run",
+        description="Trim this die, then run one bench at its code. The dnl bench reads every code untrimmed.",
     )
     parser.add_argument("bench")
     parser.add_argument("--decks", default=ROOT / "benches", help="folder of the plain decks")
     arguments = parser.parse_args(argv)
     header, netlist, folder, init_folder = signoff_setup()
+
+    # The array bench reads every code untrimmed, so it skips the trim.
+    if arguments.bench == "dnl":
+        try:
+            figures = run_dnl(header, netlist, folder, init_folder)
+        except (SpiceError, measure.MeasureError) as error:
+            print(f"dnl failed: {error}", file=sys.stderr)
+            return 1
+        print(f"worst_lsb = {figures['worst_lsb']:.4f}")
+        print(f"min_step_lsb = {figures['min_step_lsb']:.4f}")
+        print(f"worst_code = {figures['worst_code']}")
+        return 0
 
     try:
         result, true_resistance = trim_die(header, netlist, folder, init_folder)

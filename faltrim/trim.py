@@ -8,7 +8,7 @@ from pathlib import Path
 
 from faltrim.session import Session, SpiceError
 
-R_TARGET_OHM = 10900.0
+R_TARGET_OHM = 11240.0
 
 TEST_CURRENT = 10e-6
 TRIM_TEMPERATURE = 27
@@ -37,7 +37,6 @@ INIT_LINES = (
     "set ngbehavior=hsa",
 )
 CELL_FILES = ("faltrim_core", "faltrim_startup", "faltrim_mirror", "faltrim_biasgen", "faltrim")
-STUBBED_CELLS = ("faltrim_startup", "faltrim_mirror", "faltrim_biasgen")
 
 
 class DieRejected(RuntimeError):
@@ -153,12 +152,11 @@ def resolve_includes(path, seen=()):
     return "\n".join(out) + "\n"
 
 
-def build_netlist(cells=ROOT / "cells", stubs=None):
-    """Return the macro's subcircuits, taking the unfinished blocks from stubs if given."""
+def build_netlist(cells=ROOT / "cells"):
+    """Return the macro's subcircuits."""
     parts = []
     for name in CELL_FILES:
-        folder = Path(stubs) if stubs and name in STUBBED_CELLS else Path(cells)
-        parts.append(f"* {name}\n" + resolve_includes(folder / f"{name}.spice"))
+        parts.append(f"* {name}\n" + resolve_includes(Path(cells) / f"{name}.spice"))
     return "\n".join(parts)
 
 
@@ -281,6 +279,13 @@ class Die:
         return voltage / TEST_CURRENT
 
 
+def write_log(path, die, readings):
+    """Write the session's output and the readings by code."""
+    log = list(die.session.log)
+    log += [f"reading code {code} = {value:.4f} ohm" for code, value in readings.items()]
+    Path(path).write_text("\n".join(log) + "\n")
+
+
 def trim_die(header_path, netlist_path, folder, init_folder=None, target=R_TARGET_OHM):
     """Trim a die and read its true resistance in the same session.
 
@@ -297,20 +302,30 @@ def trim_die(header_path, netlist_path, folder, init_folder=None, target=R_TARGE
         result = trim_search(read, target)
         true_resistance = die.true_resistance(result.code)
     finally:
-        log = list(die.session.log)
-        log += [f"reading code {code} = {value:.4f} ohm" for code, value in readings.items()]
-        (Path(folder) / "trim.log").write_text("\n".join(log) + "\n")
+        write_log(Path(folder) / "trim.log", die, readings)
     return result, true_resistance
 
 
-def standalone_setup(corner, seed, folder, stubs=None):
+def read_array(header_path, netlist_path, folder, init_folder=None):
+    """Return the tester's readings at codes 0 to 63 of a die, all in one session."""
+    die = Die(header_path, netlist_path, folder, init_folder)
+    readings = {}
+    try:
+        for code in range(LAST_CODE + 1):
+            readings[code] = die.resistance(code)
+    finally:
+        write_log(Path(folder) / "array.log", die, readings)
+    return [readings[code] for code in range(LAST_CODE + 1)]
+
+
+def standalone_setup(corner, seed, folder):
     """Write a header, a netlist and a .spiceinit for a run outside signoff."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(kit_header(corner, seed))
     netlist = folder / "cells.spice"
-    netlist.write_text(build_netlist(stubs=stubs))
+    netlist.write_text(build_netlist())
     (folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
     return header, netlist, folder
 
@@ -338,7 +353,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m faltrim.trim", description="Trim one die.")
     parser.add_argument("--corner", choices=sorted(CORNERS), help="build a header for this corner")
     parser.add_argument("--seed", type=int, help="mismatch sample; nominal when left out")
-    parser.add_argument("--stubs", help="folder with stand-in subcircuits for unfinished blocks")
     parser.add_argument("--dir", help="work folder (default build/trim/CORNER[_SEED])")
     arguments = parser.parse_args(argv)
 
@@ -347,9 +361,7 @@ def main(argv=None):
         name = arguments.corner + (f"_{arguments.seed}" if arguments.seed is not None else "")
         folder = Path(arguments.dir or ROOT / "build" / "trim" / name)
         try:
-            header, netlist, init_folder = standalone_setup(
-                arguments.corner, arguments.seed, folder, arguments.stubs
-            )
+            header, netlist, init_folder = standalone_setup(arguments.corner, arguments.seed, folder)
         except (OSError, KeyError, ValueError) as error:
             print(f"cannot build the trim deck: {error}", file=sys.stderr)
             return 1

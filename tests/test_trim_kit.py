@@ -16,20 +16,9 @@ from conftest import needs_kit, needs_ngspice
 
 pytestmark = [needs_kit, needs_ngspice]
 
-# Stand-ins hold the ports of the blocks around the core, so that the trim runs on the core alone.
-STUBS = {
-    "faltrim_startup": "vdd vss en pgate pcas ncas ngate",
-    "faltrim_mirror": "vdd vss en pgate pcas itap1 itap2 itap3 itap4",
-    "faltrim_biasgen": "vdd vss en pgate pcas vcmi vbn vcn vcp",
-}
-
 
 def setup(folder, corner="tt", seed=None, patch=None):
-    stubs = folder / "stubs"
-    stubs.mkdir()
-    for name, ports in STUBS.items():
-        (stubs / f"{name}.spice").write_text(f".subckt {name} {ports}\nRstub vdd vss 1T\n.ends {name}\n")
-    netlist = build_netlist(stubs=stubs)
+    netlist = build_netlist()
     if patch:
         netlist = patch(netlist)
     (folder / "cells.spice").write_text(netlist)

@@ -1,0 +1,73 @@
+.subckt faltrim_biasgen vdd vss en pgate pcas vcmi vbn vcn vcp
+
+* ENABLE
+XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CORE CURRENT COPIES
+* Each unit is one M1 unit (w=10 l=4) with 5 um of pcas cascode, the core's own density, so each
+* carries an eighth of the core current at M1's drain voltage.
+XMpa1 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpa2 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpa3 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMca vbn pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMpb1 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpb2 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpb3 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcb vcn pcas pb pb sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMpr1 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpr2 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpr3 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpr4 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpr5 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpr6 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* srep sits near 1.3 V at ss, 0 C, 1.62 V, which puts this cascode at its triode edge. The replica
+* units then carry 98% of a unit, a shift of well under 1 mV in vcp.
+XMcr srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* LOAD GATE REFERENCE
+* MA1 is three OTA load units (w=10 l=0.5) under three NMOS cascode units (w=5 l=0.5), so vbn is
+* the load gate at the load's density and drain voltage. The OTA holds its outputs at vbn.
+XMa2 vbn vcn na vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMa1 na vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* NMOS CASCODE GATE
+* MB2 is three cascode units in saturation. MB1 shares its gate and is held in triode, and its
+* W/L of 0.6 sets nb, and so the load drains, near Vdsat + 0.1 V. L = 4 gives it matching area.
+XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb1 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* INPUT PAIR REPLICA
+* Three input units at vcmi, body at source, carry three copy units, so srep sits where the
+* pairs' common source sits. vcmi sees gates only.
+XMr1 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMr2 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS CASCODE GATE
+* The other three copy units leave srep through Rsh and a replica cascode (three units of w=5
+* l=1), so the pairs' drains sit one Rsh drop below their source. Rsh (about 69 kOhm) drops
+* Vdsat + 0.1 V of an input unit at tt. It is the core's resistor at a copy of the core current,
+* so the drop follows I/gm of M1 over temperature.
+XRsh srep xsh vss sky130_fd_pr__res_high_po w=0.69 l=145
+XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The sink copies MB2 and MB1, so it carries the same three units.
+XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* POWER-DOWN
+* At en = 0 the core lifts pgate and pcas, which stops every copy, and these switches pull the
+* three outputs to vss.
+XMoff1 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff2 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoff3 vcp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cw_vbn vbn vss 20f
+Cw_vcn vcn vss 30f
+Cw_vcp vcp vss 30f
+Cw_srep srep vss 15f
+Cw_pgate pgate vss 20f
+Cw_pcas pcas vss 15f
+
+.ends faltrim_biasgen
