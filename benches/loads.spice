@@ -1,10 +1,5 @@
 .include benches/ota_telescopic.spice
 
-* OTA SUPPLY
-* The OTAs have their own source, so the macro's supply current is its own consumption.
-Vota vota_supply 0 {vdd}
-Rota vota_supply vdd_ota 0.5
-
 * OTA INPUTS AT VCMI
 Rin1p cm in1p 10k
 Rin1n cm in1n 10k

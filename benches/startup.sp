@@ -14,14 +14,10 @@ Rtforce tforce 0 1G
 Rtsense_p tsense_p 0 1G
 Rtsense_n tsense_n 0 1G
 
-* TAPS
-Vtap1 itap1 0 1.0
-Vtap2 itap2 0 1.0
-Vtap3 itap3 0 1.0
-Vtap4 itap4 0 1.0
-Cvbn vbn 0 1p
-Cvcn vcn 0 1p
-Cvcp vcp 0 1p
+* OTA AT EACH TAP
+.include benches/loads.spice
+Vota vota_supply 0 pwl(0 0 {tramp} {vdd})
+Rota vota_supply vdd_ota 0.5
 
 
 .control

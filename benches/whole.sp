@@ -7,6 +7,9 @@ Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 
 * SUPPLY RAMP, EN TIED HIGH
 Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 0.5
+* The OTAs have their own source, so the macro's supply current is its own consumption.
+Vota vota_supply 0 pwl(0 0 1u {vdd})
+Rota vota_supply vdd_ota 0.5
 Ren vdd en 1k
 Rtmode tmode 0 1G
 Rtforce tforce 0 1G

@@ -57,7 +57,7 @@ XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 
 
 * POWER-DOWN
 * At en = 0 the core lifts pgate and pcas, which stops every copy, and these switches pull the
-* three outputs to vss.
+* three outputs to vss (NMOS switches, on at enb high).
 XMoff1 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff2 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff3 vcp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,7 +17,8 @@ XMt1n testb tmode tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMt2n tn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * M1, EIGHT UNITS
-* W/L = 20 at 10 uA puts gm/ID near 10, and L = 4 buys the area for 0.7 mV of VT offset against M2.
+* W/L = 20 at 10 uA puts gm/ID near 10. L = 4 buys the area for about 0.7 mV sigma of VT offset
+* against M2, by the 10.9 mV um of pfet_01v8_lvt.
 XM1a n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM1b n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM1c n1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -68,7 +69,7 @@ Xtrim vdd rbot vdd vss t5 t4 t3 t2 t1 t0 faltrim_trim
 * VSD of M1 plus VSD of its cascode equals VSG of M1, only 0.47 V at ff and 85 C. M2 needs the
 * larger share, because it sits I*R below M1 and goes into triode at ss first (core current then
 * moved 2.5% over supply). W/L = 40 puts the cascode VSG about 60 mV below M1's, and at ff
-* the diode-side cascode runs in triode, which costs nothing.
+* the diode-side cascode runs in triode, which the supply and loop rows tolerate.
 XMC1 pgate pcas n1 n1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMC2 ncas pcas n2 n2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -83,17 +84,19 @@ XRbn ncas ngate vss sky130_fd_pr__res_high_po w=0.69 l=62.58
 
 * PCAS BYPASS
 * Without it the loop through pcas, the cascodes and the NMOS mirror rings at 1.3 MHz after a
-* 0.1 uA kick at tt and ss. 0.5 pF across Rbp already damps it; 1.8 pF gives a margin of four.
+* 0.1 uA kick at tt and ss. 0.5 pF across Rbp already damps it, and 1.8 pF gives a margin of four.
 * Its bottom plate sits on pdrv, the low-impedance diode side.
 XCbp pcas pdrv sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * NMOS CASCODES
-* W/L = 10 runs them near weak inversion, so VGS falls below that of M3 and leaves M3 0.25 V of VDS.
+* W/L = 10 runs them near weak inversion, so VGS falls below that of M3 and leaves M3 0.2 V to
+* 0.3 V of VDS.
 XMC3 ngate ncas n3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC4 pcas ncas n4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS 1:1 MIRROR, FOUR UNITS EACH
-* W/L = 1 at L = 8 keeps vdsat near 0.14 V, and 256 um2 a side holds the mirror error near 0.3% sigma.
+* W/L = 1 at L = 8 keeps vdsat near 0.14 V. 256 um2 a side puts the mirror error near 0.3% sigma
+* by the 3.4 mV um of nfet_01v8.
 XM3a n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3b n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3c n3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -104,14 +107,15 @@ XM4c n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 XM4d n4 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * POWER-DOWN
-* en = 0 pulls pgate and pcas to vdd and ngate and ncas to vss (PMOS on at enp low, NMOS on at enb high).
+* en = 0 pulls pgate and pcas to vdd and ngate and ncas to vss (PMOS on at enp low, NMOS on at
+* enb high).
 XMoff1 pgate enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff2 pcas enp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff3 ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff4 ncas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FORCE AND KELVIN SWITCHES
-* PMOS, closed at testb low; the ends of R sit within 0.1 V of vdd, so a PMOS passes them fully.
+* PMOS, closed at testb low. The ends of R sit within 0.1 V of vdd, so a PMOS passes them fully.
 * Standard VT keeps their leakage negligible while the core runs.
 XMf tforce testb rbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn tsense_n testb rbot vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

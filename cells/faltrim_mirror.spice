@@ -46,7 +46,8 @@ XMtap4 source4 nref vss vss sky130_fd_pr__nfet_01v8 w=15 l=10 ad=4.35 as=4.35 pd
 XMcas4 itap4 ncas source4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * POWER-DOWN
-* en = 0 pulls both NMOS gate lines to vss. The core holds pgate at vdd, so the copy is off too.
+* en = 0 pulls both NMOS gate lines to vss (NMOS switches, on at enb high). The core holds
+* pgate at vdd, so the copy is off too.
 XMoffref nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffcas ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
