@@ -1,9 +1,12 @@
 CONFIG := signoff/faltrim.toml
-BENCHES := trim gm ratio compliance supply startup wake power loop whole mode
+BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ring dnl
 CORNER ?= tt
 SEED ?=
 
-.PHONY: typ corners trim test signoff layout
+.PHONY: setup typ corners trim test signoff layout
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 typ:
 	signoff sim $(CONFIG) whole --corner tt
@@ -18,7 +21,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # The drawn core is not built yet, so this target fails rather than pass on nothing.
 layout:

@@ -1,0 +1,168 @@
+faltrim datasheet
+=================
+
+faltrim is a constant-gm bias macro for the telescopic cascode OTAs of a pipelined ADC on
+SKY130 at 1.8 V. A PMOS beta multiplier with K = 4 sets gm = 1/R for its device M1, where R
+is a res_high_po resistor with a 6-bit trim. One trim at 27 C sets R to R_target. A
+cascoded NMOS mirror sinks 4, 2, 1 and 1 times the core current at four taps, and a
+wide-swing generator gives the OTAs their load, cascode and pair-cascode gates. Each OTA input
+pair is built from M1's unit (pfet_01v8_lvt, W = 10 um, L = 4 um) at M1's current per unit,
+so its gm is the core's gm scaled by its current.
+
+Every figure on this page comes from the schematic (no block is drawn yet), in the run
+``signoff run signoff/faltrim.toml`` unless the line names another run. No figure comes from
+the model, which is not built yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V (1.62 V to 1.98 V) and ground
+   * - en
+     - in
+     - 1 runs the macro, 0 powers it down
+   * - tmode
+     - in
+     - With en = 0, 1 selects test mode. A weak pull-down holds it low when open.
+   * - t5 .. t0
+     - in
+     - Trim code, static, t5 the MSB. R falls as the code rises.
+   * - tforce
+     - analog
+     - Test current, sunk by the tester
+   * - tsense_p, tsense_n
+     - analog out
+     - Kelvin sense of the vdd end and the M2 end of R
+   * - vcmi
+     - analog in
+     - OTA input common mode (0.6 V in the benches, gates only)
+   * - itap1 .. itap4
+     - analog out
+     - Current sinks of 4, 2, 1 and 1 times the core current (36.6, 18.3, 9.1 and 9.1 uA at
+       tt), rated from 0.55 V to 1.5 V
+   * - vbn, vcn, vcp
+     - analog out
+     - OTA NMOS load, NMOS cascode and PMOS cascode gates
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - tmode
+     - Mode
+   * - 1
+     - any
+     - Normal operation, test pins isolated
+   * - 0
+     - 1
+     - Test: the force and Kelvin switches join the test pins to R
+   * - 0
+     - 0
+     - Power-down, test pins isolated
+
+Characteristics
+---------------
+
+Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, res and cap high) and ff (1.98 V, 85 C, res
+and cap low). The gm rows also run at 0 C, 27 C and 85 C and at 1.62 V, 1.8 V and 1.98 V on
+each corner. Every bench that judges the macro in operation trims its own die first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Conditions
+   * - R after trim, error from R_target
+     - within 1%
+     - -0.34% to +0.35%
+     - 27 C, 1.8 V, ten mismatch samples at each corner
+   * - Tap-1 pair gm after trim
+     - 180 uS to 220 uS
+     - 191.4 uS to 208.8 uS
+     - every corner, temperature and supply
+   * - Tap-1 pair gm over temperature (stretch)
+     - 188 uS to 212 uS
+     - 192.1 uS to 208.1 uS
+     - every corner and temperature, 1.8 V
+   * - Tap-1 pair gm with mismatch
+     - 180 uS to 220 uS
+     - 187.9 uS to 209.9 uS
+     - ten samples at each corner, 0 C and 85 C
+   * - Tap 1 to tap 2 ratio error
+     - within 1.5% at 3 sigma
+     - 0.64%
+     - 30 samples at tt
+   * - Tap change from 0.55 V to 1.5 V
+     - at most 1%
+     - 0.024%
+     - ss
+   * - Core current change over supply
+     - at most 2%
+     - 0.25%
+     - worst corner (ff)
+   * - Start-up from a 1 us or 1 ms ramp, to 1%
+     - at most 20 us
+     - 0.98 us
+     - worst of 0 C and 85 C at every corner
+   * - Wake from power-down, to 1%
+     - at most 20 us
+     - 1.06 us
+     - worst of 0 C and 85 C at every corner
+   * - Core loop gain, largest magnitude
+     - at most 0.9
+     - 0.55
+     - worst corner (ff)
+   * - Own consumption, taps excluded
+     - at most 180 uW
+     - 76.5 uW
+     - tt
+   * - Worst gm error of the four OTA pairs
+     - at most 10%
+     - 1.0% at tt, 3.7% at ff
+     - power-up from a 1 us ramp with an OTA at each tap
+   * - Trim array DNL
+     - at most 0.5 LSB
+     - 0.11 LSB
+     - all 64 codes, ten samples at each corner
+
+At tt the whole bench reads vbn = 0.550 V, vcn = 0.775 V and vcp = 0.431 V, and the smallest
+VDS minus Vdsat of the OTA devices is 0.099 V (0.071 V at ff).
+
+.. image:: gm_tap1_temperature.png
+
+.. image:: wake_current.png
+
+Both plots are drawn by ``doc/plot_datasheet.py`` from the output of the run above.
+
+Trim procedure
+--------------
+
+The trim runs at 27 C and 1.8 V with en = 0 and tmode = 1, which opens the core and closes
+the force and Kelvin switches. The tester sinks 10 uA from tforce, which puts the ends of R
+where the running core holds them, and reads V = V(tsense_p) - V(tsense_n) with a 1 GOhm
+meter. Each test pin carries up to 50 pF of tester capacitance.
+
+#. Read codes 0, 31, 32 and 63, and reject the die unless R falls with the code.
+#. Search from t5 down to t0, keeping each bit while V / 10 uA stays at or above R_target.
+#. Read the final code and the next one up, and keep the nearer.
+#. Reject the die if the residual (R - R_target) / R_target exceeds 0.47%, which is half of
+   the largest step (0.79%) plus 0.1 step for unit mismatch, at any final code.
+
+R_target is 11 240 ohm for every die. It was chosen at tt so that the tap-1 pair reads
+202 uS at 27 C and 1.8 V, which centres the resistor's drift between 0 C and 85 C. A typical
+die trims to code 32, a slow die with high resistance near 51, and a fast die with low
+resistance near 11.
+
+Area
+----
+
+Area is not reported yet, because no block is drawn.

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading the specification and the plan
+and working concrete cases through it by hand. A second reading of the plan later added two
+cases (S1 and S2). Each case below is one that held for the plan as it stood. The table
+keeps its failing case, its severity, the fix that the design carries and the test or run
+that covers it now. Where no run covers a case yet, the row says so and the part stands on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pfet_01v8 needs about 1.09 V of VSG at ss and 0 C, so a PMOS pair at 0.55 V common
+       mode has no room at 1.62 V and the taps fall below 0.55 V.
+     - Fatal
+     - M1, M2, the OTA pairs and their tail diodes are pfet_01v8_lvt.
+     - gm_tap1 and function_corners at ss, tap_compliance, and margin_min of the whole
+       bench (smallest VDS minus Vdsat of the OTA devices).
+   * - R2
+     - The cascode gates come from the core's own current, so at zero current a kick into
+       one mirror gate meets shut cascodes and the core never starts.
+     - Fatal
+     - The kick pulls pgate down and lifts ncas together, release is sensed from a copy of
+       the M2 branch, and en = 0 drives every core gate to a defined level.
+     - startup_zero (wake bench) and startup_time. The planted fault of a kick that leaves
+       the cascodes shut is not built yet and stands on the pending list.
+   * - R3
+     - A vcp generator hung from vdd puts the tap-1 pair in triode at ff, 85 C and 1.98 V,
+       and gm falls by about half.
+     - Fatal
+     - vcp comes from a replica input device whose gate sits at vcmi.
+     - gm_tap1 at every corner, temperature and supply, and function_corners.
+   * - R4
+     - A bench at a fixed code judges a state that no trimmed die reaches, for example taps
+       21% low at ss with res high.
+     - Serious
+     - Every bench that judges the macro in operation runs the trim procedure for its own
+       corner and sample first and prints the code that it used.
+     - The runner ``python3 -m faltrim.run``, used by the gm, compliance, supply, startup,
+       wake, power, loop, whole, mode and ring benches.
+   * - R5
+     - Series segments with bypass switches make the 31 to 32 carry a 4 LSB step and move
+       the core current by 2.2% to 2.7% over supply through the switches.
+     - Serious
+     - R is R_main in parallel with six switched shunts of 2^(5-i) unit resistors, each
+       switch 0.07% of its shunt.
+     - trim_r_error at every corner and sample, core_supply, and the project row trim_dnl
+       (all 64 codes, ten mismatch samples at each corner).
+   * - R6
+     - One inverter per pin gave the wrong polarity for the PMOS switches, so en = 1 held
+       the core off, and a reversed array sends the search to an end code.
+     - Serious
+     - The polarity of each switch is written beside it in its cell, and the trim procedure
+       reads codes 0, 31, 32 and 63 and rejects the die unless R falls with the code.
+     - The trim procedure's tests (tests/test_trim_search.py) and function_typ.
+   * - R7
+     - With the test switches on tmode alone, a tester's capacitance reaches the M2 source
+       of a running core, a forced current leaves it no operating point, and a floating
+       tmode half-closes the switches.
+     - Serious
+     - The switches close only for tmode = 1 and en = 0, and tmode has a weak pull-down.
+     - The project row mode_isolation (en and tmode stepped in every order with 50 pF and a
+       10 uA sink on the test pins) and core_loop.
+   * - R8
+     - The gm budget left out mismatch, which the trim of R does not remove.
+     - Serious
+     - M1 and M2 are sized for about 0.7 mV sigma of offset, and the budget carries a 3
+       sigma mismatch line.
+     - The project row gm_tap1_mismatch. The model's yield run is not built yet.
+   * - R9
+     - The resistor drift was budgeted about 30 C while the trim is at 27 C.
+     - Minor
+     - R_target is chosen so that the tap-1 pair reads 202 uS at 27 C.
+     - gm_tap1 and gm_tap1_temp at 0 C, 27 C and 85 C.
+   * - R10
+     - The OTA output window and its common mode did not agree.
+     - Minor
+     - The output common mode follows vbn and sits mid-window.
+     - margin_min of the whole bench.
+   * - R11
+     - The CPU table left out the trim step and the loop row.
+     - Minor
+     - Every operating bench now carries its trim, and core_loop is in the table.
+     - The time of each CI run.
+   * - S1
+     - Systematic terms of up to 8.1% plus an untrimmed 3 sigma mismatch of 4.2% exceed
+       10% at the worst corner, and no row drew mismatch for gm.
+     - Serious
+     - M1, M2 and the OTA pairs share one unit (W = 10 um, L = 4 um), and M1 and M2 are
+       large. A gating gm row draws mismatch with each sample trimmed on its own.
+     - The project row gm_tap1_mismatch (ten samples at tt, ss and ff, at 0 C and 85 C).
+   * - S2
+     - A die with a dead t3 shunt passes the monotonic check and ends near code 31 or 32
+       with R 2.5% off, because the residual was judged only at codes 0 and 63.
+     - Serious
+     - The procedure rejects a die whose residual exceeds half the largest step plus the
+       unit mismatch allowance (0.47%) at any final code.
+     - tests/cases/dead_bit_3.csv, the kit test with the t3 shunt cut open, and trim_dnl.
+   * - P1
+     - A local loop through pcas, the PMOS cascodes and the NMOS mirror stays closed when
+       the core_loop bench opens pdrv from pgate, and it rang at 1.3 MHz (see the design
+       notes).
+     - Serious
+     - 1.8 pF across Rbp.
+     - The project row core_ring (1 uA kick into pgate at every corner).

@@ -1,0 +1,69 @@
+import argparse
+import csv
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = ("ss", "tt", "ff")
+COLOURS = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red"}
+
+
+def gm_over_temperature(values, output):
+    """Plot tap-1 gm against temperature at 1.8 V for each corner."""
+    points = {corner: [] for corner in CORNERS}
+    with open(values) as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] != "gm_tap1":
+                continue
+            match = re.fullmatch(r"(\w+) temp=([-\d.]+) vdd=1\.8", row["where"])
+            if match:
+                points[match.group(1)].append((float(match.group(2)), float(row["value"])))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        if not points[corner]:
+            raise SystemExit(f"{values}: no gm_tap1 values at {corner} and 1.8 V")
+        temperature, gm = zip(*sorted(points[corner]))
+        axes.plot(temperature, gm, "o-", color=COLOURS[corner], label=corner)
+    for level, style in ((180, "-"), (220, "-"), (188, ":"), (212, ":")):
+        axes.axhline(level, color="grey", linestyle=style, linewidth=0.8)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Tap-1 pair gm (uS)")
+    axes.set_title("gm after the 27 C trim, 1.8 V, schematic")
+    axes.legend(loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def wake_current(folder, output):
+    """Plot the core current after en rises, at 0 C, for each corner."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        path = Path(folder) / f"{corner}_temp_0" / "current.txt"
+        data = np.loadtxt(path)
+        axes.plot((data[:, 0] - 5e-6) * 1e6, data[:, 1] * 1e6, color=COLOURS[corner], label=corner)
+    axes.set_xlim(-1, 10)
+    axes.set_xlabel("Time after en rises (us)")
+    axes.set_ylabel("Core current (uA)")
+    axes.set_title("Wake from power-down at 0 C, schematic")
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
+    parser.add_argument("--run", default="build/signoff/faltrim", help="the run's output folder")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    arguments = parser.parse_args()
+    run = Path(arguments.run)
+    gm_over_temperature(run / "spec" / "values.csv", Path(arguments.out) / "gm_tap1_temperature.png")
+    wake_current(run / "spec" / "wake", Path(arguments.out) / "wake_current.png")
+
+
+if __name__ == "__main__":
+    main()
