@@ -10,11 +10,9 @@ from faltrim import measure
 from faltrim.session import SpiceError, error_lines
 from faltrim.trim import (
     ROOT,
-    DieRejected,
-    error_percent,
     read_array,
     signoff_setup,
-    trim_die,
+    trim_and_report,
 )
 
 FIGURE_PATTERN = re.compile(
@@ -207,23 +205,9 @@ def main(argv=None):
         print(f"worst_code = {figures['worst_code']}")
         return 0
 
-    try:
-        result, true_resistance = trim_die(header, netlist, folder, init_folder)
-    except DieRejected as rejection:
-        if arguments.bench == "trim" and rejection.code is not None:
-            print(f"code = {rejection.code}")
-            print(f"residual_pct = {100 * rejection.residual:.4f}")
-        print(f"die rejected: {rejection}", file=sys.stderr)
-        return 2
-    except SpiceError as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
-
-    if arguments.bench == "trim":
-        print(f"r_err_pct = {error_percent(true_resistance):.4f}")
-        print(f"code = {result.code}")
-        print(f"residual_pct = {100 * result.residual:.4f}")
-        return 0
+    status, result = trim_and_report(header, netlist, folder, init_folder, report=arguments.bench == "trim")
+    if status or arguments.bench == "trim":
+        return status
 
     try:
         figures = run_deck(arguments.bench, result.code, header, netlist, folder, arguments.decks)

@@ -347,6 +347,29 @@ def error_percent(resistance, target=R_TARGET_OHM):
     return 100.0 * (resistance - target) / target
 
 
+def trim_and_report(header, netlist, folder, init_folder, report=True):
+    """Trim a die and print its code, residual and r_err_pct when report is set.
+
+    Returns (exit status, TrimResult or None): 2 for a rejected die, 1 for a failed simulation.
+    """
+    try:
+        result, true_resistance = trim_die(header, netlist, folder, init_folder)
+    except DieRejected as rejection:
+        if report and rejection.code is not None:
+            print(f"code = {rejection.code}")
+            print(f"residual_pct = {100 * rejection.residual:.4f}")
+        print(f"die rejected: {rejection}", file=sys.stderr)
+        return 2, None
+    except SpiceError as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1, None
+    if report:
+        print(f"code = {result.code}")
+        print(f"residual_pct = {100 * result.residual:.4f}")
+        print(f"r_err_pct = {error_percent(true_resistance):.4f}")
+    return 0, result
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -368,20 +391,9 @@ def main(argv=None):
     else:
         header, netlist, folder, init_folder = signoff_setup()
 
-    try:
-        result, true_resistance = trim_die(header, netlist, folder, init_folder)
-    except DieRejected as rejection:
-        if rejection.code is not None:
-            print(f"code = {rejection.code}")
-            print(f"residual_pct = {100 * rejection.residual:.4f}")
-        print(f"die rejected: {rejection}", file=sys.stderr)
-        return 2
-    except SpiceError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        return 1
-    print(f"code = {result.code}")
-    print(f"residual_pct = {100 * result.residual:.4f}")
-    print(f"r_err_pct = {error_percent(true_resistance):.4f}")
+    status, _ = trim_and_report(header, netlist, folder, init_folder)
+    if status:
+        return status
     print(f"trim took {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0
 
