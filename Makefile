@@ -3,7 +3,7 @@ BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ri
 CORNER ?= tt
 SEED ?=
 
-.PHONY: setup typ corners trim test signoff layout
+.PHONY: setup typ corners trim test signoff plots layout
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,9 @@ test:
 
 signoff:
 	for config in $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+plots:
+	python3 doc/plot_datasheet.py
 
 # The drawn core is not built yet, so this target fails rather than pass on nothing.
 layout:

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading the specification and the plan
-and working concrete cases through it by hand. A second reading of the plan later added two
-cases (S1 and S2). Each case below is one that held for the plan as it stood. The table
+The cases R1 to R11 were found before any circuit existed, by reading the specification and
+the plan and working concrete cases through them by hand. A second reading of the plan, with
+no simulation, added S1 and S2, and P1 came from our own benches. Each case below is one that
+held for the plan as it stood. The table
 keeps its failing case, its severity, the fix that the design carries and the test or run
 that covers it now. Where no run covers a case yet, the row says so and the part stands on
 the pending list.

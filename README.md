@@ -78,6 +78,7 @@ make setup test
 | `make trim CORNER=ss SEED=4` | The production trim on one mismatch die, printing code and residual |
 | `make test` | The unit tests (pytest) |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
+| `make plots` | The datasheet's plots, from the output of `make signoff` |
 | `make layout` | Fails for now, because the core is not drawn yet |
 
 CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on each
