@@ -74,11 +74,11 @@ XMC1 pgate pcas n1 n1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 XMC2 ncas pcas n2 n2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * CASCODE BIAS RESISTORS
-* M1 with its cascode is the diode on pgate. The branch current leaves it through pdrv, so the
-* top cell's join of pdrv and pgate is the one point that opens the positive-feedback loop and
-* leaves the diode whole.
-* They set each cascode gate a fixed drop beyond its mirror gate and scale with R over corners.
+* Each sets a cascode gate a fixed drop beyond its mirror gate and scales with R over corners.
 * Rbp is 25 kOhm (0.23 V at tt), which leaves M2 0.17 V of VSD at ss. Rbn is 30 kOhm (0.28 V).
+* M1 with its cascode is the diode on pgate, and the branch current leaves it through pdrv, so
+* the top cell's join of pdrv and pgate is the one point that opens the positive-feedback loop
+* and leaves the diode whole.
 XRbp pdrv pcas vss sky130_fd_pr__res_high_po w=0.69 l=51.96
 XRbn ncas ngate vss sky130_fd_pr__res_high_po w=0.69 l=62.58
 
