@@ -34,7 +34,6 @@ Cvbn vbn 0 1p
 Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
-
 .control
 save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -23,7 +23,6 @@ Cvbn vbn 0 1p
 Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
-
 .control
 tran 20n 40u
 let supply_power = -i(vsup)*v(vsup)

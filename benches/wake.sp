@@ -20,7 +20,6 @@ Rtsense_n tsense_n 0 1G
 Vota vota_supply 0 {vdd}
 Rota vota_supply vdd_ota 0.5
 
-
 .control
 save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -16,7 +16,6 @@ Rtforce tforce 0 1G
 Rtsense_p tsense_p 0 1G
 Rtsense_n tsense_n 0 1G
 
-
 .control
 * PROBES
 * Slices of one OTA share their nodes, so slice 1 stands for the others in the margins.
