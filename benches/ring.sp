@@ -39,5 +39,11 @@ meas tran high max core_current from=20u to=25u
 meas tran low min core_current from=20u to=25u
 let ring_pct = 100*(high - low)/before
 echo "ring_pct = $&ring_pct"
+
+* LARGEST DEVIATION FROM 2 US AFTER THE KICK
+meas tran settled_high max core_current from=12.06u to=25u
+meas tran settled_low min core_current from=12.06u to=25u
+let settle_pct = 100*max(settled_high - before, before - settled_low)/before
+echo "settle_pct = $&settle_pct"
 .endc
 .end
