@@ -1,0 +1,174 @@
+switched-capacitor gain-of-4 stage at each tap
+.param code=32
+.include benches/fixture.spice
+.include benches/ota_telescopic.spice
+Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
+
+* TIMING
+* Each cycle samples for half a period and amplifies for the other half. 1 us is over 20 time
+* constants of a stage near 45 ns, so the end of the amplify phase is settled far below 0.1%.
+* Six cycles run before the two measured ones, while the macro and the OTAs start. The first
+* measured cycle must be even, because even cycles sample the positive step.
+.param period=2u
+.param half={period/2}
+.param edge=1n
+.param gap=10n
+.param step=20m
+.param measure_cycle=6
+.csparam period={period}
+.csparam half={half}
+.csparam gap={gap}
+.csparam measure_cycle={measure_cycle}
+
+* SUPPLY RAMP, EN TIED HIGH
+Vsup vsup 0 pwl(0 0 1u {vdd})
+Rsup vsup vdd 0.5
+* The OTAs have their own source, as in the whole bench.
+Vota vota_supply 0 pwl(0 0 1u {vdd})
+Rota vota_supply vdd_ota 0.5
+Ren vdd en 1k
+Rtmode tmode 0 1G
+Rtforce tforce 0 1G
+Rtsense_p tsense_p 0 1G
+Rtsense_n tsense_n 0 1G
+
+* CLOCKS
+* phi1 samples, phi1e opens the top plates first for bottom-plate sampling, phi2 amplifies.
+* The phases are 9 ns apart after their 1 ns edges. Each clock driver is 100 Ohm, fast
+* against its edge with the switch gates that it drives.
+Vphi1 phi1_source 0 pulse(0 {vdd} 0 {edge} {edge} {half-gap-edge} {period})
+Rphi1 phi1_source phi1 100
+Vphi1e phi1e_source 0 pulse(0 {vdd} 0 {edge} {edge} {half-2*gap-edge} {period})
+Rphi1e phi1e_source phi1e 100
+Vphi2 phi2_source 0 pulse(0 {vdd} {half} {edge} {edge} {half-gap-edge} {period})
+Rphi2 phi2_source phi2 100
+
+* INPUT
+* A differential step of 20 mV about 0.6 V that changes sign in the middle of each amplify
+* phase, so even cycles sample +20 mV and odd cycles -20 mV. The driver is 100 Ohm, and each
+* stage has 1 kOhm of its own, which settles its sampling capacitors in a few nanoseconds.
+Vinp inp_source 0 pulse({0.6+step/2} {0.6-step/2} {1.5*half} {edge} {edge} {period-edge} {2*period})
+Vinn inn_source 0 pulse({0.6-step/2} {0.6+step/2} {1.5*half} {edge} {edge} {period-edge} {2*period})
+Rinp inp_source inp 100
+Rinn inn_source inn 100
+
+* REFERENCES
+* cmx resets the OTA inputs to vcmi's level, cmb takes the bottom plates in the amplify phase.
+* 100 Ohm each, a reference buffer's output
+Vcmx cmx_source 0 0.6
+Rcmx cmx_source cmx 100
+Vcmb cmb_source 0 0.6
+Rcmb cmb_source cmb 100
+
+.subckt stage_slice vss inp inn xp xn outp outn cmx cmb phi1 phi1e phi2
+
+* SAMPLING SWITCHES
+* 5 kOhm at ss settles the slice's 400 fF within a few nanoseconds of the 1 us phase.
+XSinp inp phi1 bp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSinn inn phi1 bn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BOTTOM PLATES TO THE REFERENCE
+* In series with Cs while the stage amplifies. 0.9 kOhm at ss puts their pole near 0.3 ns,
+* far faster than the stage.
+XSbotp bp phi2 cmb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbotn bn phi2 cmb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TOP PLATES TO THE REFERENCE, EARLY PHASE
+* Small, so their channel charge moves the summing nodes by under a millivolt, and equally on
+* both sides.
+XStopp xn phi1e cmx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XStopn xp phi1e cmx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT RESET
+* The outputs are shorted rather than tied to a level, so the OTA's own common-mode loop keeps
+* its output common mode in both phases.
+XSout outp phi1 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SAMPLING CAPACITORS
+* Four units of 100 fF a side, so Cs/Cf is exactly 4. The positive input's Cs and voutp's Cf
+* meet at the OTA's negative input, which closes the loop.
+XCsp1 xn bp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsp2 xn bp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsp3 xn bp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsp4 xn bp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsn1 xp bn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsn2 xp bn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsn3 xp bn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCsn4 xp bn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* FEEDBACK CAPACITORS
+* One unit of 100 fF a side
+XCfp xn outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCfn xp outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* NEXT STAGE'S SAMPLING CAPACITORS
+* Two units a side, the next stage's Cs at half this stage's scale
+XCloadp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCloadp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCloadn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCloadn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+.ends stage_slice
+
+* STAGES
+* Slices of a stage share their nodes and scale 4, 2, 1 and 1 with the tap, like the OTAs.
+Rin1p inp in1p 1k
+Rin1n inn in1n 1k
+Xota1 vdd_ota 0 itap1 x1p x1n out1p out1n vbn vcn vcp ota_x4
+Xs1a 0 in1p in1n x1p x1n out1p out1n cmx cmb phi1 phi1e phi2 stage_slice
+Xs1b 0 in1p in1n x1p x1n out1p out1n cmx cmb phi1 phi1e phi2 stage_slice
+Xs1c 0 in1p in1n x1p x1n out1p out1n cmx cmb phi1 phi1e phi2 stage_slice
+Xs1d 0 in1p in1n x1p x1n out1p out1n cmx cmb phi1 phi1e phi2 stage_slice
+
+Rin2p inp in2p 1k
+Rin2n inn in2n 1k
+Xota2 vdd_ota 0 itap2 x2p x2n out2p out2n vbn vcn vcp ota_x2
+Xs2a 0 in2p in2n x2p x2n out2p out2n cmx cmb phi1 phi1e phi2 stage_slice
+Xs2b 0 in2p in2n x2p x2n out2p out2n cmx cmb phi1 phi1e phi2 stage_slice
+
+Rin3p inp in3p 1k
+Rin3n inn in3n 1k
+Xota3 vdd_ota 0 itap3 x3p x3n out3p out3n vbn vcn vcp ota_x1
+Xs3a 0 in3p in3n x3p x3n out3p out3n cmx cmb phi1 phi1e phi2 stage_slice
+
+Rin4p inp in4p 1k
+Rin4n inn in4n 1k
+Xota4 vdd_ota 0 itap4 x4p x4n out4p out4n vbn vcn vcp ota_x1
+Xs4a 0 in4p in4n x4p x4n out4p out4n cmx cmb phi1 phi1e phi2 stage_slice
+
+.control
+save v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n)
+save v(in3p) v(in3n) v(out3p) v(out3n) v(in4p) v(in4n) v(out4p) v(out4n)
+let tstop = (measure_cycle + 2)*period
+tran 1n $&tstop 0 2n
+
+* DIFFERENTIAL RECORD
+let input1 = v(in1p) - v(in1n)
+let output1 = v(out1p) - v(out1n)
+let input2 = v(in2p) - v(in2n)
+let output2 = v(out2p) - v(out2n)
+let input3 = v(in3p) - v(in3n)
+let output3 = v(out3p) - v(out3n)
+let input4 = v(in4p) - v(in4n)
+let output4 = v(out4p) - v(out4n)
+set wr_singlescale
+wrdata stage.txt input1 output1 input2 output2 input3 output3 input4 output4
+
+* PHASES OF THE TWO MEASURED CYCLES
+* The even cycle samples the positive step and the odd one the negative step.
+let positive_start = measure_cycle*period
+let negative_start = (measure_cycle + 1)*period
+let positive_sample_end = positive_start + half - 2*gap
+let positive_amplify_start = positive_start + half
+let positive_amplify_end = positive_start + period - gap
+let negative_sample_end = negative_start + half - 2*gap
+let negative_amplify_start = negative_start + half
+let negative_amplify_end = negative_start + period - gap
+echo "positive_sample_end = $&positive_sample_end"
+echo "positive_amplify_start = $&positive_amplify_start"
+echo "positive_amplify_end = $&positive_amplify_end"
+echo "negative_sample_end = $&negative_sample_end"
+echo "negative_amplify_start = $&negative_amplify_start"
+echo "negative_amplify_end = $&negative_amplify_end"
+.endc
+.end
