@@ -171,3 +171,118 @@ def dnl_figures(resistances):
     dnl = code_dnl(resistances)
     worst_code = int(np.argmax(np.abs(dnl)))
     return float(abs(dnl[worst_code])), float(np.min(dnl) + 1), worst_code
+
+
+# SWITCHED-CAPACITOR STAGE
+
+STAGE_GAIN = 4.0
+FIT_UPPER = 0.3
+FIT_LOWER = 0.01
+FIT_TOLERANCE = 0.05
+SETTLED_RESIDUAL = 1e-4
+MINIMUM_FIT_POINTS = 10
+
+
+def _record(time, value):
+    time = _finite_array(time, "time")
+    value = _finite_array(value, "value")
+    if time.size != value.size:
+        raise MeasureError("time and value differ in length")
+    if time.size < MINIMUM_POINTS:
+        raise MeasureError(f"record too short: {time.size} points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    return time, value
+
+
+def value_at(time, value, instant):
+    """Return the last sample at or before an instant inside the record.
+
+    Nothing after the instant enters, so a clock edge that starts there does not.
+    """
+    time, value = _record(time, value)
+    if not np.isfinite(instant) or not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:g} s is outside the record, {time[0]:g} s to {time[-1]:g} s")
+    return float(value[np.searchsorted(time, instant, side="right") - 1])
+
+
+def settling_constant(time, value, start, end):
+    """Return the time constant in s of the exponential settling between start and end.
+
+    The settled value is the last sample at or before end and the step is its change from
+    the first sample at or after start, so nothing outside the phase enters. ln(error / step)
+    is fitted with a straight line from the sample after the error last stands at 30% of the
+    step or more down to the last sample above 1%. The record fails when the fit has too few
+    points or is not a straight line, when the error rises again past 2% once settled, or when
+    the fitted error at end is not below 1e-4 of the step.
+    """
+    time, value = _record(time, value)
+    if not start < end:
+        raise MeasureError(f"the phase ends at {end:g} s, not after its start at {start:g} s")
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"the phase {start:g} s to {end:g} s is not inside the record")
+    inside = (time >= start) & (time <= end)
+    time, value = time[inside], value[inside]
+    if time.size < 2:
+        raise MeasureError("the phase holds fewer than two samples")
+    step = value[-1] - value[0]
+    if step == 0:
+        raise MeasureError("the value does not change in the phase")
+    error = (value[-1] - value) / step
+    high = np.flatnonzero(error >= FIT_UPPER)
+    if high.size == 0:
+        raise MeasureError(f"the error is never {100 * FIT_UPPER:g}% of the step")
+    first = int(high[-1]) + 1
+    low = np.flatnonzero(error[first:] <= FIT_LOWER)
+    if low.size == 0:
+        raise MeasureError(f"the error does not fall to {100 * FIT_LOWER:g}% of the step")
+    last = first + int(low[0])
+    if last - first < MINIMUM_FIT_POINTS:
+        raise MeasureError(f"{last - first} points between {100 * FIT_UPPER:g}% and {100 * FIT_LOWER:g}%")
+    if np.any(np.abs(error[last:]) > 2 * FIT_LOWER):
+        raise MeasureError(f"the error rises past {200 * FIT_LOWER:g}% after settling")
+
+    window = slice(first, last)
+    slope, intercept = np.polyfit(time[window], np.log(error[window]), 1)
+    if not slope < 0:
+        raise MeasureError("the error does not decay")
+    deviation = np.max(np.abs(np.log(error[window]) - (intercept + slope * time[window])))
+    if deviation > FIT_TOLERANCE:
+        raise MeasureError(f"the error is not exponential: ln(error) is {deviation:.3f} off the fit")
+    residual = np.exp(intercept + slope * end)
+    if residual > SETTLED_RESIDUAL:
+        raise MeasureError(f"the phase ends with {residual:.2e} of the step left, not settled")
+    return float(-1.0 / slope)
+
+
+def stage_gain(input_positive, input_negative, output_positive, output_negative):
+    """Return the stage gain from two amplify phases with input steps of opposite sign."""
+    values = _finite_array([input_positive, input_negative, output_positive, output_negative], "level")
+    difference = values[0] - values[1]
+    if difference == 0:
+        raise MeasureError("the two sampled inputs are equal")
+    return float((values[2] - values[3]) / difference)
+
+
+def stage_gain_error(gain, nominal=STAGE_GAIN):
+    """Return 100 |gain / nominal - 1|, in %."""
+    gain = _finite_array([gain], "gain")[0]
+    return float(100.0 * abs(gain / nominal - 1))
+
+
+def stage_figures(taus, gains):
+    """Return (time-constant spread, worst gain error, gain errors) of the stages, in %.
+
+    The spread is 100 (max tau - min tau) / min tau.
+    """
+    taus = _finite_array(taus, "tau")
+    gains = _finite_array(gains, "gain")
+    if taus.size != gains.size:
+        raise MeasureError(f"{taus.size} time constants for {gains.size} gains")
+    if taus.size < 2:
+        raise MeasureError(f"{taus.size} stages, at least two are needed")
+    if np.any(taus <= 0):
+        raise MeasureError("a time constant is zero or negative")
+    errors = [stage_gain_error(gain) for gain in gains]
+    spread = 100.0 * (taus.max() - taus.min()) / taus.min()
+    return float(spread), max(errors), errors

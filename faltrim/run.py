@@ -116,12 +116,56 @@ def post_whole(folder, figures):
     return {"gm_err_pct": measure.gm_error([figures[name] for name in names])}
 
 
+STAGES = 4
+STAGE_PHASES = tuple(
+    f"{sign}_{instant}"
+    for sign in ("positive", "negative")
+    for instant in ("sample_end", "amplify_start", "amplify_end")
+)
+
+
+def post_stage(folder, figures):
+    """Settling time constant and gain of the four switched-capacitor stages.
+
+    The deck prints the instants of two cycles in s, the first sampling a positive input
+    step and the second a negative one: positive_sample_end, positive_amplify_start and
+    positive_amplify_end, and the same for negative. stage.txt, written by wrdata after
+    `set wr_singlescale`, holds nine columns: time in s, then for each stage from 1 to 4
+    its differential input and its differential output in V.
+    """
+    missing = [name for name in STAGE_PHASES if name not in figures]
+    if missing:
+        raise BenchError("the deck printed no " + ", ".join(missing))
+    data = read_columns(Path(folder) / "stage.txt", 1 + 2 * STAGES)
+    time = data[:, 0]
+    results, taus, gains = {}, [], []
+    for stage in range(1, STAGES + 1):
+        stage_input, stage_output = data[:, 2 * stage - 1], data[:, 2 * stage]
+        sampled, settled, constants = [], [], []
+        for sign in ("positive", "negative"):
+            start, end = figures[f"{sign}_amplify_start"], figures[f"{sign}_amplify_end"]
+            sampled.append(measure.value_at(time, stage_input, figures[f"{sign}_sample_end"]))
+            settled.append(measure.value_at(time, stage_output, end))
+            constants.append(measure.settling_constant(time, stage_output, start, end))
+        taus.append(float(np.mean(constants)))
+        gains.append(measure.stage_gain(*sampled, *settled))
+    spread, worst, errors = measure.stage_figures(taus, gains)
+    for stage, (tau, gain, error) in enumerate(zip(taus, gains, errors), start=1):
+        results[f"tau_{stage}_ns"] = tau * 1e9
+        results[f"gain_{stage}"] = gain
+        results[f"gain_err_{stage}_pct"] = error
+    results["tau_spread_pct"] = spread
+    results["gain_err_pct"] = worst
+    return results
+
+
 POST = {
     "startup": post_settling,
     "wake": post_settling,
     "loop": post_loop,
     "supply": post_supply,
     "whole": post_whole,
+    "stage": post_stage,
 }
 
 
