@@ -1,5 +1,5 @@
 CONFIG := signoff/faltrim.toml
-BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ring dnl
+BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ring dnl release
 CORNER ?= tt
 SEED ?=
 
