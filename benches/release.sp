@@ -33,7 +33,7 @@ Rhold hold xdut.xstartup.kick 1T
 * leak_na is the larger current that a released kick device passes, into pgate (XMk1) or into
 * ncas (XMk2).
 op
-let tap1_ua = 1e6*i(vtap1)
+let tap1_ua = -1e6*i(vtap1)
 let kick_v = v(xdut.xstartup.kick)
 let leak_pgate = abs(@m.xdut.xstartup.xmk1.msky130_fd_pr__nfet_01v8[id])
 let leak_ncas = abs(@m.xdut.xstartup.xmk2.msky130_fd_pr__pfet_01v8[id])
