@@ -19,6 +19,7 @@ FIGURE_PATTERN = re.compile(
     r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
 )
 CODE_PATTERN = re.compile(r"^\s*\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE)
+PARAMETER_PATTERN = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -171,8 +172,23 @@ POST = {
 
 # DECK
 
-def compose_deck(deck_text, header_path, includes, code):
-    """Return the bench deck with the header, the cell includes and the trimmed code."""
+def header_parameters(header_text):
+    """Return the names of the parameters that a header sets, in lower case."""
+    names = set()
+    for line in header_text.splitlines():
+        match = PARAMETER_PATTERN.match(line)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def compose_deck(deck_text, header_path, includes, code, header_names=()):
+    """Return the bench deck with the header, the cell includes and the trimmed code.
+
+    A deck's own default for a parameter that the header sets (a row's `at` value, such
+    as tramp) is dropped, because a later .param would override the header's.
+    """
+    header_names = {name.lower() for name in header_names}
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError("the deck is empty")
@@ -188,7 +204,13 @@ def compose_deck(deck_text, header_path, includes, code):
             replaced += 1
     if replaced != 1:
         raise BenchError(f"the deck has {replaced} `.param code=` lines, not one")
-    out = [title, f".include {header_path}"] + list(includes) + body + [".end"]
+    kept = []
+    for line in body:
+        match = PARAMETER_PATTERN.match(line)
+        if match and match.group(1).lower() in header_names and not CODE_PATTERN.match(line):
+            continue
+        kept.append(line)
+    out = [title, f".include {header_path}"] + list(includes) + kept + [".end"]
     return "\n".join(out) + "\n"
 
 
@@ -199,7 +221,8 @@ def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "bench
     if not deck.exists():
         raise BenchError(f"{deck} does not exist")
     includes = [f".include {Path(netlist_path).resolve()}"]
-    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code)
+    names = header_parameters(Path(header_path).read_text())
+    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code, names)
     (folder / f"{bench}.sp").write_text(text)
     log = folder / f"{bench}.log"
     with open(log, "w") as output:

@@ -7,6 +7,7 @@ from faltrim.measure import MeasureError
 from faltrim.run import (
     BenchError,
     compose_deck,
+    header_parameters,
     parse_figures,
     post_loop,
     post_settling,
@@ -42,6 +43,17 @@ def test_compose_deck_needs_one_code_line():
         compose_deck(DECK.replace(".param code=32\n", ""), "h", [], 3)
     with pytest.raises(BenchError):
         compose_deck(DECK.replace(".param code=32\n", ".param code=32\n.param code=33\n"), "h", [], 3)
+
+
+def test_compose_deck_keeps_the_header_parameters():
+    deck = DECK.replace(".param code=32\n", ".param code=32\n.param tramp=1e-6\n.param twake=5u\n")
+    names = header_parameters("* tt\n.temp 0\n.param vdd=1.8\n.PARAM tramp = 0.001\n")
+    assert names == {"vdd", "tramp"}
+    lines = compose_deck(deck, "h", [], 7, names).splitlines()
+    assert ".param tramp=1e-6" not in lines
+    assert ".param twake=5u" in lines and ".param code=7" in lines
+    lines = compose_deck(deck, "h", [], 7).splitlines()
+    assert ".param tramp=1e-6" in lines
 
 
 def test_parse_figures():
