@@ -3,8 +3,13 @@ core current over the supply range
 .include benches/fixture.spice
 Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
-* SUPPLY SWEPT, EN TIED HIGH
-Vsup vsup 0 {vdd}
+* SUPPLY RAMPED, EN TIED HIGH
+* The core starts at 1.62 V, then the supply ramps to 1.98 V and back over 360 us. The ramp is
+* slow against the core's settling, so each point is a running operating point reached with the
+* start-up in action. A DC sweep needed true gmin stepping at every point and took ten times longer.
+.param tsweep=20u
+.csparam tsweep={tsweep}
+Vsup vsup 0 pwl(0 0 1u 1.62 {tsweep} 1.62 {tsweep+180u} 1.98 {tsweep+360u} 1.62)
 Rsup vsup vdd 0.5
 Ren vdd en 1k
 Rtmode tmode 0 1G
@@ -22,12 +27,15 @@ Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
 .control
-save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
-dc vsup 1.62 1.98 0.01
+tran 10n 380u 0 0.5u
 let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata supply.txt core_current
+let supply = v(vdd)
+set wr_singlescale
+wrdata supply.txt supply core_current
+echo "t0 = $&tsweep"
 .endc
 .end

@@ -99,13 +99,18 @@ def post_loop(folder, figures):
 
 
 def post_supply(folder, figures):
-    """Core current drift over supply.
+    """Core current drift over supply, from a slow supply ramp.
 
-    supply.txt, written by wrdata after `set wr_singlescale`, holds two columns: vdd in V
-    across 1.62 V to 1.98 V (1.8 V included or straddled) and the core current in A.
+    The deck prints `t0 = seconds`, where the ramp starts from a running core, and
+    writes supply.txt by wrdata after `set wr_singlescale`: three columns, time in s,
+    vdd in V across 1.62 V to 1.98 V (1.8 V included or straddled) and the core current
+    in A. Rows before t0 (the power-up) are left out.
     """
-    data = read_columns(Path(folder) / "supply.txt", 2)
-    return {"drift_pct": measure.supply_drift(data[:, 0], data[:, 1])}
+    if "t0" not in figures:
+        raise BenchError("the deck printed no t0")
+    data = read_columns(Path(folder) / "supply.txt", 3)
+    ramp = data[data[:, 0] >= figures["t0"]]
+    return {"drift_pct": measure.supply_drift(ramp[:, 1], ramp[:, 2])}
 
 
 def post_whole(folder, figures):

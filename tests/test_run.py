@@ -87,9 +87,19 @@ def test_post_settling(tmp_path):
 
 
 def test_post_supply(tmp_path):
-    supply = np.linspace(1.62, 1.98, 19)
-    np.savetxt(tmp_path / "supply.txt", np.column_stack([supply, 10e-6 * (1 + 0.01 * (supply - 1.8))]))
-    assert post_supply(tmp_path, {})["drift_pct"] == pytest.approx(0.36, rel=1e-6)
+    # Power-up to 1.62 V, then up to 1.98 V and back, 1% per volt about 1.8 V.
+    time = np.linspace(0, 380e-6, 381)
+    supply = np.interp(time, [0, 1e-6, 20e-6, 200e-6, 380e-6], [0, 1.62, 1.62, 1.98, 1.62])
+    current = np.where(time < 5e-6, 1e-9, 10e-6 * (1 + 0.01 * (supply - 1.8)))
+    np.savetxt(tmp_path / "supply.txt", np.column_stack([time, supply, current]))
+    assert post_supply(tmp_path, {"t0": 20e-6})["drift_pct"] == pytest.approx(0.36, rel=1e-6)
+    # The power-up counts only when the deck's start is wrong.
+    assert post_supply(tmp_path, {"t0": 0.0})["drift_pct"] > 50
+    with pytest.raises(BenchError):
+        post_supply(tmp_path, {})
+    np.savetxt(tmp_path / "supply.txt", np.column_stack([supply, current]))
+    with pytest.raises(BenchError):
+        post_supply(tmp_path, {"t0": 20e-6})
 
 
 def test_post_whole():
