@@ -1,4 +1,4 @@
-.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss
+.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn
 
 * TAIL
 * W/L = 7.5 at 10 uA puts itap at 0.80 V at ss, 0 C, 1.62 V and 1.42 V at ff, 85 C, 1.98 V.
@@ -7,53 +7,60 @@ XMdiode itap itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 p
 XMtail tail itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * INPUT PAIR
-* Units of M1, four a side at 5 uA, which is M1's W/L per unit current
-XMinp1 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinp2 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinp3 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinp4 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinn1 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinn2 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinn3 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Four units a side at 1.25 uA, at M1's W/L per unit current and the length of a pipeline
+* stage's pair, so each side loads the summing node with about 35 fF a slice
+XMinp1 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinp2 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinp3 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinp4 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinn1 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinn2 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinn3 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
 
 * PMOS CASCODES
-* 5 um per 1.25 uA, the density of the replica cascode in the generator
-XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The short pair's output resistance is low, so the differential gain rests on these. L = 3 and
+* W/L near 27 give gm/gds near 75 with only 0.3 V across them at ff, 85 C. The replica
+* cascode in the generator holds the same density.
+XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * NMOS CASCODES
-* 5 um per 1.25 uA, the density of MA2 and MB2 in the generator
-XMncasp voutp vcn lp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMncasn voutn vcn ln vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L = 3 keeps gm/gds near 75 at ff, 85 C, where only 0.19 V is left across them. MA2 and MB2
+* in the generator run at the same density. A wider cascode puts more capacitance on lp and
+* ln, a pole inside the common-mode loop.
+XMncasp voutp vcn lp vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncasn voutn vcn ln vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * NMOS LOADS
-* 10 um per 1.25 uA, the density of MA1, which sets the gate near 0.55 V at tt. L = 0.5 keeps
-* the gate capacitance, the second pole of the common-mode loop, small.
-XMloadp lp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadn ln cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L = 1 gives the output conductance of a longer load at the load's VDS near 0.2 V, and keeps
+* the gate capacitance on cmfb, the second pole of the common-mode loop, small.
+XMloadp lp cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMloadn ln cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMMON-MODE SENSE
-* 100 kOhm a side, low enough that the pole at vs leaves the loop near 10% overshoot
-XRsensep voutp vs vss sky130_fd_pr__res_high_po w=0.69 l=211
-XRsensen voutn vs vss sky130_fd_pr__res_high_po w=0.69 l=211
+* Each output is compared with vbn by a pair of its own, and the two reference sides sum into
+* the load's reference diode. The pairs' differential currents cancel whatever the swing, so
+* the loop sees only the output common mode and nothing loads the differential output.
+* Each tail carries 5 uA, so the diode carries one side's load current when the outputs sit
+* at vbn. One pair unit at twice its current keeps gm low enough for the loop's second pole
+* with 0.25 pF a slice on the outputs, and leaves the tails room at ss.
+XMcmtailp cmtailp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMcmtailn cmtailn itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMcmsensep cms voutp cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMcmrefp cmfb vbn cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMcmsensen cms voutn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMcmrefn cmfb vbn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
 
-* COMMON-MODE AMPLIFIER
-* The pair compares the sensed output common mode with vbn. Its reference side drives a copy
-* of one side's load and cascode, so the loads carry the tail current with their gates near vbn
-* and the outputs settle at vbn. The pair runs near weak inversion (w=10 l=1 at 5 uA), so its
-* common source leaves its tail the same room as the main tail at ss.
-XMcmtail csrc itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XMcmsense cms vs csrc csrc sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcmref cmfb vbn csrc csrc sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcmrefc cmfb vcn cmrs vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmrefl cmrs cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmsensel cmss cms vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* OUTPUT LOADS
-XCloadp voutp vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCloadn voutn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* REFERENCE DIODE
+* A copy of one side's load under a cascode at the cascode's W/L. The cascode is kept at
+* L = 1 because a copy of the L = 3 cascode puts 0.7 pF on cmrs and the diode's own loop
+* then rings near 40 MHz. cmrs then sits 25 mV below lp, which moves the outputs by 3 mV.
+XMcmrefc cmfb vcn cmrs vss sky130_fd_pr__nfet_01v8 w=13.3 l=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
+XMcmrefl cmrs cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The sense sides sink into a matched diode, so both sides of each pair see the same VDS.
+XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=13.3 l=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
+XMcmsensel cmss cms vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends ota_slice
 
@@ -61,17 +68,17 @@ XCloadn voutn vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 * Slices in parallel share every node, so each unit stays its own instance.
 
 .subckt ota_x1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
 .ends ota_x1
 
 .subckt ota_x2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
 .ends ota_x2
 
 .subckt ota_x4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
-Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
-Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln vs csrc cmfb cmrs cms cmss ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
 .ends ota_x4

@@ -25,34 +25,37 @@ XMpr6 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.
 * units then carry 98% of a unit, a shift of well under 1 mV in vcp.
 XMcr srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* LOAD GATE REFERENCE
-* MA1 is three OTA load units (w=10 l=0.5) under three NMOS cascode units (w=5 l=0.5), so vbn is
-* the load gate at the load's density and drain voltage. The OTA holds its outputs at vbn.
-XMa2 vbn vcn na vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMa1 na vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* OUTPUT COMMON-MODE REFERENCE
+* The OTA holds its outputs at vbn. MA1 runs at a twentieth of the OTA load's density, near
+* weak inversion, so vbn sits about 0.13 V below the load gate: 0.45 V at tt, 0.49 V at ss and
+* 0.38 V at ff, where the input pair's source falls to 1.0 V and the PMOS cascode needs the room.
+* MA2 is three NMOS cascode units (w=10 l=3), so na sits where the loads' drains sit.
+XMa2 vbn vcn na vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMa1 na vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
 
 * NMOS CASCODE GATE
 * MB2 is three cascode units in saturation. MB1 shares its gate and is held in triode, and its
 * W/L of 0.6 sets nb, and so the load drains, near Vdsat + 0.1 V. L = 4 gives it matching area.
-XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMb1 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * INPUT PAIR REPLICA
 * Three input units at vcmi, body at source, carry three copy units, so srep sits where the
 * pairs' common source sits. vcmi sees gates only.
-XMr1 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMr2 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMr1 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMr2 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
 
 * PMOS CASCODE GATE
-* The other three copy units leave srep through Rsh and a replica cascode (three units of w=5
-* l=1), so the pairs' drains sit one Rsh drop below their source. Rsh (about 69 kOhm) drops
-* Vdsat + 0.1 V of an input unit at tt. It is the core's resistor at a copy of the core current,
-* so the drop follows I/gm of M1 over temperature.
-XRsh srep xsh vss sky130_fd_pr__res_high_po w=0.69 l=145
-XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The other three copy units leave srep through Rsh and a replica cascode (three units of w=20
+* l=3), so the pairs' drains sit one Rsh drop below their source. Rsh (about 90 kOhm) puts the
+* pairs at VSD near 0.32 V at every corner, where the output conductance of an L = 1 unit is
+* half its value at Vdsat + 0.1 V. It is the core's resistor at a copy of the core current, so
+* the drop follows I/gm of M1 over temperature.
+XRsh srep xsh vss sky130_fd_pr__res_high_po w=0.69 l=190
+XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * The sink copies MB2 and MB1, so it carries the same three units.
-XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * POWER-DOWN
