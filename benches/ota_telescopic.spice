@@ -9,14 +9,14 @@ XMtail tail itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd
 * INPUT PAIR
 * Four units a side at 1.25 uA, at M1's W/L per unit current and the length of a pipeline
 * stage's pair, so each side loads the summing node with about 35 fF a slice
-XMinp1 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinp2 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinp3 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinp4 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinn1 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinn2 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinn3 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMinp1 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinp2 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinp3 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinp4 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinn1 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinn2 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinn3 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * PMOS CASCODES
 * The short pair's output resistance is low, so the differential gain rests on these. L = 3 and
@@ -47,10 +47,10 @@ XMloadn ln cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * with 0.25 pF a slice on the outputs, and leaves the tails room at ss.
 XMcmtailp cmtailp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMcmtailn cmtailn itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMcmsensep cms voutp cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMcmrefp cmfb vbn cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMcmsensen cms voutn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMcmrefn cmfb vbn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=2.15 l=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMcmsensep cms voutp cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMcmrefp cmfb vbn cmtailp cmtailp sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMcmsensen cms voutn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMcmrefn cmfb vbn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * REFERENCE DIODE
 * A copy of one side's load under a cascode at the cascode's W/L. The cascode is kept at

@@ -19,8 +19,8 @@ Rtsense_n tsense_n 0 1G
 .control
 * PROBES
 * Slices of one OTA share their nodes, so slice 1 stands for the others in the margins.
-set pdevices = ( xmtail xminp1 xminn1 xmcasp xmcasn )
-set ndevices = ( xmncasp xmncasn xmloadp xmloadn )
+set pdevices = ( xmtail xminp1 xminn1 xmcasp xmcasn xmcmtailp xmcmtailn xmcmsensep xmcmsensen xmcmrefp xmcmrefn )
+set ndevices = ( xmncasp xmncasn xmloadp xmloadn xmcmrefc xmcmsensec )
 save v(vbn) v(vcn) v(vcp) v(vsup) i(vsup) i(vitap1) i(vitap2) i(vitap3) i(vitap4)
 foreach ota 1 2 3 4
   foreach slice 1 2 3 4

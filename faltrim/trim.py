@@ -8,7 +8,7 @@ from pathlib import Path
 
 from faltrim.session import Session, SpiceError
 
-R_TARGET_OHM = 11050.0
+R_TARGET_OHM = 11240.0
 
 TEST_CURRENT = 10e-6
 TRIM_TEMPERATURE = 27
