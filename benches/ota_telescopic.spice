@@ -19,11 +19,12 @@ XMinn3 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551
 XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * PMOS CASCODES
-* The short pair's output resistance is low, so the differential gain rests on these. L = 3 and
-* W/L near 27 give gm/gds near 75 with only 0.3 V across them at ff, 85 C. The replica
-* cascode in the generator holds the same density.
-XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=80 l=3 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The short pair's output resistance is low, so the differential gain rests on these. L = 2.5
+* and W/L = 20 keep gm/gds high with only 0.3 V across them at ff, 85 C. W = 80 um at L = 3 um
+* gained 0.2% of stage gain but put a pole near 17 MHz on the pair's drain, and the stage then
+* settled as two poles. The replica cascode in the generator holds the same density.
+XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * NMOS CASCODES
 * L = 3 keeps gm/gds near 75 at ff, 85 C, where only 0.19 V is left across them. MA2 and MB2
