@@ -11,8 +11,18 @@ Core
 M1 in strong inversion
    The first M1 was four units of W/L = 10 in all. At code 32 the core ran 14.3 uA at tt
    with gm/ID of 7.6, so gm times R came out 1.09 and the OTA pairs would have needed more
-   current than the taps give. M1 is now eight units (W/L = 20) and M2 thirty-two, which puts
-   the core near 9.5 uA with gm/ID near 10.5.
+   current than the taps give. M1 became eight units and M2 thirty-two, which put the core
+   near 9.5 uA with gm/ID near 10.5. The next note gives the unit's final width.
+
+Taps below their rated currents
+   With eight units of W = 10 um and L = 4 um, M1 ran at gm/ID near 11. A typical die trimmed
+   for 202 uS at tap 1 then gave taps of 36.6, 18.3, 9.1 and 9.1 uA at tt, 27 C and 1.8 V,
+   8.6% below their rating, and 32.9 uA at ss. The shared unit (M1, M2, the PMOS copies and,
+   at L = 1 um, the OTA pairs and their replica) is now W = 7.6 um. We stepped the width
+   through 8.6, 8 and 7.6 um and chose R_target again at each step. At 7.6 um R_target
+   returns to 11 240 ohm and tap 1 reads 40.25 uA at 202.0 uS (``signoff sim
+   signoff/faltrim.toml gm trim --corner tt --at temp=27``). The project row tap1_rated
+   holds it within 3% of 40 uA.
 
 tmode pull-down gives NaN at ss
    The weak pull-down on tmode was nfet_01v8 at W = 0.42 um and L = 20 um. At the ss corner
@@ -51,6 +61,35 @@ Core rang at 1.3 MHz
    default tolerances again, where the wake settles in 1.7 us, and the ring bench kicks the
    core at every corner and holds the remaining swing under 0.1%.
 
+Start-up
+--------
+
+Start-up held on at ff, 0 C and 1.98 V
+   The first start-up sensed the core with one copy of an M3 unit (2.25 uA there) against a
+   single long pull-up (2.29 uA there), and its kick device took the raw kick node as its
+   gate. The kick node rested at 0.40 V and, on mismatch dies, the kick device pushed up to
+   133 nA into pgate. ``signoff sim signoff/faltrim.toml supply --corner ff --at temp=0
+   --samples 10`` read 2.35% on one sample against the 2% limit, and CI missed it because
+   core_supply runs ff only at 85 C. The start-up now has two sense units against four long
+   PMOS in series (a current ratio of 8.0 or more on every corner, temperature, supply and
+   sample), and a CMOS Schmitt trigger drives both kick devices to the rails. The same
+   command now reads 0.22% to 0.32% on every sample. The project rows startup_release,
+   startup_leak and core_supply_mismatch cover it.
+
+A DC sweep shows no hysteresis
+   A DC sweep of the Schmitt trigger landed on its unstable middle solution and showed a soft
+   transfer curve with several crossings. A slow transient ramp up and down gave the real
+   levels (it fires at 0.99 V to 1.24 V and lets go at 0.48 V to 0.68 V over the corners).
+   The release bench holds the kick node at 0.3 V, below the lowest release level, so its
+   operating point has one solution.
+
+Supply sweep needed gmin stepping at every point
+   With the new start-up, the supply bench's DC sweep failed plain Newton and dynamic gmin
+   stepping at each of its 37 points and fell back to true gmin stepping, about 24 s a run.
+   The bench now starts the core at 1.62 V and ramps the supply to 1.98 V and back over
+   360 us, slow against the core's settling. It reads the same drift as the sweep within
+   0.03% and takes about 3 s a run.
+
 Distribution mirror
 -------------------
 
@@ -81,11 +120,58 @@ Narrowed replica cascode
 
 Output common mode referred to vcmi
    Holding the OTA outputs at vcmi (0.6 V) would leave the PMOS cascode about 0.05 V at ff.
-   The common-mode loop now refers to vbn, which follows the load and sits at 0.55 V, 0.58 V
-   and 0.50 V at tt, ss and ff.
+   The common-mode loop refers to vbn instead (see the note on the stage OTA's headroom for
+   its present level).
+
+Stage OTA gave a gain of 1.2 instead of 4
+   Built into a gain-of-4 switched-capacitor stage, the first OTA gave a closed-loop gain of
+   1.23 at tt, 1.39 at ss and 1.04 at ff. Its common-mode sense resistors (100 kOhm a side,
+   25 kOhm at tap 1) held the differential DC gain near 5, and its L = 4 um pair put about
+   3.6 pF a side on the summing node of a stage sampled on 1.6 pF. The pair is now L = 1 um
+   at M1's W/L per unit current, and each output is compared with vbn by a differential pair
+   of its own, so nothing loads the differential output. Resistor sensing at 5 MOhm was
+   tried in a scratch copy first, and the body capacitance of the long res_high_po (about
+   0.7 pF an output) doubled the stage's time constant.
+
+No room for gain at ff
+   At ff and 85 C the pair's VSG is 0.4 V, so its source sits near 1.0 V and four stacked
+   devices share it. With the outputs at the load's gate voltage the PMOS cascode had 0.2 V
+   and the DC gain was 48 dB. The load-gate reference MA1 now runs at a twentieth of the
+   load's density, which puts vbn, and so the outputs, at 0.46 V, 0.49 V and 0.39 V at tt, ss
+   and ff. The gain at ff reached 59.7 dB in a scratch AC deck. 60 dB there would need a
+   higher vcmi or gain-boosted cascodes, and the stage's gain error stays inside its row.
+
+Short pair leaked through its drain
+   At the old Rsh drop (Vdsat + 0.1 V) the L = 1 um pair's output conductance was twice what
+   it is now. Rsh is raised to about 90 kOhm, so the pairs sit at VSD near 0.32 V at every
+   corner.
+
+Common-mode loop rang
+   Three causes were met in scratch decks. Loads at L = 2 um put the loop's second pole low
+   (25 degrees of phase margin), so the loads are L = 1 um, which gives the same output
+   conductance at 0.2 V. A copy of the L = 3 um cascode in the reference diode put 0.7 pF on
+   cmrs and rang at 42 MHz in transient although the broken-loop margin read 74 degrees, so
+   that cascode is L = 1 um at the same W/L. NMOS cascodes wider than 40 um rang through the
+   pole at lp and ln. With 0.25 pF or more a slice on each output the loop now shows 53 to 79
+   degrees of margin. An OTA with no capacitor on its outputs oscillates in common mode, so
+   every bench loads it (0.25 pF a slice in loads.spice, the next stage in the stage bench).
+
+Stage settled as two poles
+   With PMOS cascodes of W = 80 um and L = 3 um the stage bench at tt could not fit one time
+   constant to the amplify phase (the logarithm of the error left the fit by 0.073). The
+   cascodes' gate capacitance put a pole near 17 MHz on the pair's drains, close to the
+   stage's 5 MHz loop crossover. At W = 50 um and L = 2.5 um the settling fits one pole at
+   every corner, and the worst gain error is 0.82% at ff (W = 40 um at L = 2 um gave 0.88%,
+   and W = 30 um at L = 1.5 um missed 1% at ff).
 
 Trim procedure and runner
 -------------------------
+
+The 1 ms ramp was never simulated
+   The startup deck sets ``.param tramp=1e-6`` for runs by hand. The runner placed it after
+   signoff's header, which sets tramp for each row, so it overrode the header and the 1 ms
+   rows of startup_time ran the 1 us ramp again. The runner now drops a deck's own default
+   for any parameter that the header sets, and the 1 ms ramp runs.
 
 libngspice ignores the start-up file
    The shared library does not read ``.spiceinit``, so ``ngbehavior`` was unset and the kit's
