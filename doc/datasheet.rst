@@ -5,9 +5,10 @@ faltrim is a constant-gm bias macro for the telescopic cascode OTAs of a pipelin
 SKY130 at 1.8 V. A PMOS beta multiplier with K = 4 sets gm = 1/R for its device M1, where R
 is a res_high_po resistor with a 6-bit trim. One trim at 27 C sets R to R_target. A
 cascoded NMOS mirror sinks 4, 2, 1 and 1 times the core current at four taps, and a
-wide-swing generator gives the OTAs their load, cascode and pair-cascode gates. Each OTA input
-pair is built from M1's unit (pfet_01v8_lvt, W = 10 um, L = 4 um) at M1's current per unit,
-so its gm is the core's gm scaled by its current.
+wide-swing generator gives the OTAs their output common-mode, cascode and pair-cascode gates.
+M1's unit is pfet_01v8_lvt at W = 7.6 um and L = 4 um. Each OTA input pair is built from the
+same W/L at L = 1 um (W = 1.9 um), the length of a pipeline stage's pair, at M1's current per
+unit, so its gm is the core's gm scaled by its current.
 
 Every figure on this page comes from the schematic (no block is drawn yet), in the run
 ``signoff run signoff/faltrim.toml`` unless the line names another run. No figure comes from
@@ -45,11 +46,15 @@ Ports
      - OTA input common mode (0.6 V in the benches, gates only)
    * - itap1 .. itap4
      - analog out
-     - Current sinks of 4, 2, 1 and 1 times the core current (36.6, 18.3, 9.1 and 9.1 uA at
-       tt), rated from 0.55 V to 1.5 V
+     - Current sinks of 4, 2, 1 and 1 times the core current (40.2, 20.1, 10.1 and 10.1 uA
+       at tt, 27 C and 1.8 V), rated from 0.55 V to 1.5 V
    * - vbn, vcn, vcp
      - analog out
-     - OTA NMOS load, NMOS cascode and PMOS cascode gates
+     - OTA output common-mode reference, NMOS cascode gate and PMOS cascode gate
+
+Every input except tmode must be driven by the chip. Only tmode has a pull-down. An open
+vcmi floats the gates of the pair replica and leaves vcp undefined, and an open en or trim
+pin leaves the macro's state undefined.
 
 .. list-table::
    :header-rows: 1
@@ -87,61 +92,95 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - 27 C, 1.8 V, ten mismatch samples at each corner
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
-     - 191.4 uS to 208.8 uS
+     - 195.1 uS to 204.2 uS
      - every corner, temperature and supply
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
-     - 192.1 uS to 208.1 uS
+     - 196.0 uS to 203.6 uS
      - every corner and temperature, 1.8 V
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
-     - 187.9 uS to 209.9 uS
+     - 192.0 uS to 207.5 uS
      - ten samples at each corner, 0 C and 85 C
+   * - Tap-1 current on a typical die
+     - 40 uA within 3%
+     - 40.25 uA
+     - tt, 27 C, 1.8 V
    * - Tap 1 to tap 2 ratio error
      - within 1.5% at 3 sigma
-     - 0.64%
+     - 0.55%
      - 30 samples at tt
    * - Tap change from 0.55 V to 1.5 V
      - at most 1%
-     - 0.024%
+     - 0.020%
      - ss
    * - Core current change over supply
      - at most 2%
-     - 0.25%
-     - worst corner (ff)
+     - 0.21% (0.30% with mismatch)
+     - worst corner (ff), and ten samples at each corner at 0 C and 85 C
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
-     - 0.98 us
+     - 1.22 us
      - worst of 0 C and 85 C at every corner
    * - Wake from power-down, to 1%
      - at most 20 us
-     - 1.06 us
+     - 1.86 us
      - worst of 0 C and 85 C at every corner
+   * - Start-up sense current over pull-up current
+     - at least 3
+     - 8.85
+     - every corner at 0 C and 85 C, 1.62 V and 1.98 V, ten samples
+   * - Current of the released kick devices
+     - at most 1 nA
+     - 0.034 pA
+     - ff, 0 C, 1.98 V, ten samples
    * - Core loop gain, largest magnitude
      - at most 0.9
-     - 0.55
+     - 0.56
      - worst corner (ff)
+   * - Core current after a 1 uA, 50 ns kick into pgate
+     - within 0.1% from 2 us on
+     - 0.0001%
+     - every corner
    * - Own consumption, taps excluded
      - at most 180 uW
-     - 76.5 uW
+     - 82.1 uW
      - tt
    * - Worst gm error of the four OTA pairs
      - at most 10%
-     - 1.0% at tt, 3.7% at ff
+     - 1.04% at tt, 0.64% at ss, 0.76% at ff
      - power-up from a 1 us ramp with an OTA at each tap
+   * - Spread of the four stages' settling time constants
+     - at most 5%
+     - 0.009% (2.4% with mismatch)
+     - every corner, and ten samples at tt
+   * - Gain error of the gain-of-4 stages
+     - at most 1%
+     - 0.27% at tt, 0.20% at ss, 0.82% at ff (0.38% with mismatch)
+     - every corner, and ten samples at tt
    * - Trim array DNL
      - at most 0.5 LSB
      - 0.11 LSB
      - all 64 codes, ten samples at each corner
 
-At tt the whole bench reads vbn = 0.550 V, vcn = 0.775 V and vcp = 0.431 V, and the smallest
-VDS minus Vdsat of the OTA devices is 0.099 V (0.071 V at ff).
+At tt the whole bench reads vbn = 0.456 V, vcn = 0.785 V and vcp = 0.290 V, and the smallest
+VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.102 V (0.060 V at ff).
+
+Each stage bench runs the tap's OTA as a fully differential gain-of-4 switched-capacitor
+stage. Per slice the stage samples on 400 fF, amplifies with 100 fF and drives 200 fF a side,
+so everything scales 4, 2, 1 and 1 with the tap. The capacitors are kit MIM units and the
+switches nfet_01v8, and two-phase clocks with 1 ns edges come through 100 Ohm. A 20 mV
+differential step of either sign is sampled and amplified, and the settling time constant is
+fitted to the error in the amplify phase. It reads 29.5 ns at tt, 33.8 ns at ss and 37.2 ns
+at ff in all four stages. The stage's noise is not quoted.
 
 .. image:: gm_tap1_temperature.png
 
 .. image:: wake_current.png
 
-Both plots are drawn by ``doc/plot_datasheet.py`` from the output of the run above.
+.. image:: stage_settling.png
+
+The three plots are drawn by ``doc/plot_datasheet.py`` from the output of the run above.
 
 Trim procedure
 --------------

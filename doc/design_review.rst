@@ -3,11 +3,11 @@ Design review
 
 The cases R1 to R11 were found before any circuit existed, by reading the specification and
 the plan and working concrete cases through them by hand. A second reading of the plan, with
-no simulation, added S1 and S2, and P1 came from our own benches. Each case below is one that
-held for the plan as it stood. The table
-keeps its failing case, its severity, the fix that the design carries and the test or run
-that covers it now. Where no run covers a case yet, the row says so and the part stands on
-the pending list.
+no simulation, added S1 and S2, and P1 came from our own benches. R12 to R15 and R21 came from
+a review of the first whole schematic, which simulated single benches and its own probe decks.
+Each case below is one that held for the design as it stood. The table keeps its failing case,
+its severity, the fix that the design carries and the test or run that covers it now. Where no
+run covers a case yet, the row says so and the part stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,45 @@ the pending list.
      - Serious
      - 1.8 pF across Rbp.
      - The project row core_ring (1 uA kick into pgate at every corner).
+   * - R12
+     - The start-up's single sense unit (2.25 uA) lost to its pull-up (2.29 uA) at ff, 0 C
+       and 1.98 V, so the kick node rested at 0.40 V and the kick device, gated by it, pushed
+       up to 133 nA into pgate on mismatch dies. The supply drift read 2.35% on one sample.
+     - Serious
+     - Two sense units against four long PMOS in series, and a Schmitt trigger that drives
+       both kick devices to the rails once the core runs.
+     - The project rows startup_release (current ratio at least 3 at every corner, 0 C and
+       85 C, 1.62 V and 1.98 V, ten samples), startup_leak (ten samples at ff, 0 C and
+       1.98 V) and core_supply_mismatch (ten samples at every corner, 0 C and 85 C), with
+       startup_time and startup_zero for the start itself.
+   * - R13
+     - M1's unit ran near gm/ID = 11, so a typical die trimmed for 202 uS gave taps 8.6% below
+       their rated 40, 20, 10 and 10 uA.
+     - Serious
+     - The shared unit is W = 7.6 um at L = 4 um (and W = 1.9 um at L = 1 um in the OTA
+       pairs and their replica), with R_target chosen again.
+     - The project row tap1_rated (tap 1 within 3% of 40 uA at tt, 27 C and 1.8 V), with
+       every gm row.
+   * - R14
+     - core_ring read only a sustained oscillation 10 us after the kick, when a ring with a
+       Q of a few has died.
+     - Minor
+     - The ring bench also reads the largest deviation from 2 us after the kick on.
+     - The project row core_ring_settle (within 0.1% from 2 us after the kick, every corner).
+   * - R15
+     - Only tmode has a pull-down. An open vcmi leaves vcp undefined, and an open en or trim
+       pin leaves the state undefined.
+     - Minor
+     - The pins are driven by the chip, and the datasheet says so.
+     - The port table of the datasheet.
+   * - R21
+     - In a gain-of-4 stage the OTA gave a gain of 1.04 to 1.39, because its sense resistors
+       loaded the differential output and its L = 4 um pair put 3.6 pF a side on the summing
+       node of a stage sampled on 1.6 pF.
+     - Serious
+     - The pair is L = 1 um at M1's W/L per unit current, and the common-mode loop compares
+       each output with vbn by a differential pair of its own, so nothing loads the output.
+     - The stage bench (each tap's OTA in a clocked gain-of-4 switched-capacitor stage) and
+       its project rows stage_tau_match and stage_gain_error at every corner, and
+       stage_tau_match_samples and stage_gain_error_samples with ten samples at tt, with
+       the gm rows on the new pair.

@@ -55,6 +55,32 @@ def wake_current(folder, output):
     figure.savefig(output)
 
 
+def printed_figure(log, name):
+    """Return the value that a bench printed as `name = number` in its log."""
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(rf"\s*{name}\s*=\s*(\S+)\s*", line)
+        if match:
+            return float(match.group(1))
+    raise SystemExit(f"{log}: no {name}")
+
+
+def stage_settling(folder, output):
+    """Plot the differential output of the four stages in one amplify phase at tt."""
+    start = printed_figure(Path(folder) / "command.log", "positive_amplify_start")
+    data = np.loadtxt(Path(folder) / "stage.txt")
+    window = (data[:, 0] >= start - 20e-9) & (data[:, 0] <= start + 300e-9)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for stage, style in zip(range(1, 5), ("-", "--", "-.", ":")):
+        axes.plot((data[window, 0] - start) * 1e9, data[window, 2 * stage] * 1e3, style,
+                  label=f"stage {stage}")
+    axes.set_xlabel("Time after the amplify phase starts (ns)")
+    axes.set_ylabel("Differential output (mV)")
+    axes.set_title("Gain-of-4 stages at tt, 20 mV step, schematic")
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/faltrim", help="the run's output folder")
@@ -63,6 +89,7 @@ def main():
     run = Path(arguments.run)
     gm_over_temperature(run / "spec" / "values.csv", Path(arguments.out) / "gm_tap1_temperature.png")
     wake_current(run / "spec" / "wake", Path(arguments.out) / "wake_current.png")
+    stage_settling(run / "spec" / "stage" / "tt", Path(arguments.out) / "stage_settling.png")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ pipelined ADC. A PMOS beta multiplier on res_high_po sets gm = 2(1 − 1/√K)/R
 M1, with K = 4. R carries a 6-bit binary-weighted trim, set once at 27 C on static pins. A
 cascoded NMOS mirror sinks 40, 20, 10 and 10 uA (nominal) at four taps, one for each of the
 first four pipeline stages, and a wide-swing generator gives the OTAs their gate biases. Each
-OTA input pair is built from M1's unit at M1's current per unit, so its gm is the core's gm
-scaled by its current, and each stage keeps its settling product as its capacitors scale
-down the pipe.
+OTA input pair has M1's W/L at a length of 1 um and runs at M1's current per unit, so its gm
+is the core's gm scaled by its current, and each stage keeps its settling product as its
+capacitors scale down the pipe.
 
 ```
  t5..t0  tmode  tforce  tsense_p/n                  vcmi
@@ -34,30 +34,42 @@ gives the conditions of each.
 | Row | Limit | Result (schematic) |
 |---|---|---|
 | trim_r_error | within ±1% | −0.34% to +0.35% over 10 samples at each corner |
-| gm_tap1 | 180 to 220 uS | 191.4 to 208.8 uS |
-| gm_tap1_temp (stretch) | 188 to 212 uS | 192.1 to 208.1 uS |
-| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.64% |
-| tap_compliance | at most 1% | 0.024% |
-| core_supply | at most 2% | 0.25% |
-| startup_time | at most 20 us | 0.98 us |
-| startup_zero | at most 20 us | 1.06 us |
-| core_loop | at most 0.9 | 0.55 |
-| own_power | at most 180 uW | 76.5 uW |
-| function_typ | at most 10% | 1.0% |
-| function_corners | at most 10% | 3.7% |
+| gm_tap1 | 180 to 220 uS | 195.1 to 204.2 uS |
+| gm_tap1_temp (stretch) | 188 to 212 uS | 196.0 to 203.6 uS |
+| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.55% |
+| tap_compliance | at most 1% | 0.020% |
+| core_supply | at most 2% | 0.21% |
+| startup_time | at most 20 us | 1.22 us |
+| startup_zero | at most 20 us | 1.86 us |
+| core_loop | at most 0.9 | 0.56 |
+| own_power | at most 180 uW | 82.1 uW |
+| function_typ | at most 10% | 1.04% |
+| function_corners | at most 10% | 1.04% |
 | model_agreement | at most 2% | not built yet |
 
-The project adds four rows of its own: mode_isolation (test pins stepped against a running
-core, 0.005%), core_ring (swing after a kick into pgate, 0%), trim_dnl (0.11 LSB) and
-gm_tap1_mismatch (187.9 to 209.9 uS with ten trimmed samples at each corner).
+The project adds rows of its own, all met in the same run:
+
+| Row | Limit | Result (schematic) |
+|---|---|---|
+| tap1_rated | 40 uA within 3% at tt | 40.25 uA |
+| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 192.0 to 207.5 uS |
+| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.30% |
+| startup_release | sense over pull-up current at least 3 | 8.85 |
+| startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.034 pA |
+| stage_tau_match | four stage time constants within 5% | 0.009% (2.4% over ten samples at tt) |
+| stage_gain_error | gain-of-4 stage error under 1% | 0.82% at ff (0.38% over ten samples at tt) |
+| mode_isolation | at most 1% | 0.006% |
+| core_ring, core_ring_settle | at most 0.1% | 0% and 0.0001% |
+| trim_dnl | at most 0.5 LSB | 0.11 LSB |
 
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
-pair at 202 uS at 27 C and 1.8 V on a typical die.
+pair at 202 uS and tap 1 at 40.25 uA at 27 C and 1.8 V on a typical die. The whole run takes
+about 28 CPU minutes, 3 minutes 50 seconds on eight cores.
 
 ## Getting started
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest
+and matplotlib, GNU make, and `signoff`, the sign-off command installed on the design machines.
 `signoff run` judges every row of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 [signoff/pending](signoff/pending), each with its reason.
