@@ -25,6 +25,19 @@ def _finite_array(values, name):
     return array
 
 
+def _record(time, value, name="value"):
+    """Return a record's time and value as arrays, checked for length and order."""
+    time = _finite_array(time, "time")
+    value = _finite_array(value, name)
+    if time.size != value.size:
+        raise MeasureError(f"time and {name} differ in length")
+    if time.size < MINIMUM_POINTS:
+        raise MeasureError(f"record too short: {time.size} points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    return time, value
+
+
 # SETTLING
 
 def settling_time(time, current, start):
@@ -36,14 +49,7 @@ def settling_time(time, current, start):
     rested at zero), or when the current is still outside the band within that
     last 5%, where settling cannot be told from drift.
     """
-    time = _finite_array(time, "time")
-    current = _finite_array(current, "current")
-    if time.size != current.size:
-        raise MeasureError("time and current differ in length")
-    if time.size < MINIMUM_POINTS:
-        raise MeasureError(f"record too short: {time.size} points")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not increasing")
+    time, current = _record(time, current, "current")
     if not np.isfinite(start) or start >= time[-1]:
         raise MeasureError(f"record ends at {time[-1]:g} s, not after the start at {start:g} s")
 
@@ -181,18 +187,6 @@ FIT_LOWER = 0.01
 FIT_TOLERANCE = 0.05
 SETTLED_RESIDUAL = 1e-4
 MINIMUM_FIT_POINTS = 10
-
-
-def _record(time, value):
-    time = _finite_array(time, "time")
-    value = _finite_array(value, "value")
-    if time.size != value.size:
-        raise MeasureError("time and value differ in length")
-    if time.size < MINIMUM_POINTS:
-        raise MeasureError(f"record too short: {time.size} points")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not increasing")
-    return time, value
 
 
 def value_at(time, value, instant):
