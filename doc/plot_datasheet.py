@@ -13,6 +13,16 @@ CORNERS = ("ss", "tt", "ff")
 COLOURS = {"ss": "tab:blue", "tt": "tab:green", "ff": "tab:red"}
 
 
+def finish(figure, axes, labels, title, legend, output):
+    """Label a plot's axes, title and legend, and write it."""
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title)
+    axes.legend(loc=legend)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def gm_over_temperature(values, output):
     """Plot tap-1 gm against temperature at 1.8 V for each corner."""
     points = {corner: [] for corner in CORNERS}
@@ -31,12 +41,8 @@ def gm_over_temperature(values, output):
         axes.plot(temperature, gm, "o-", color=COLOURS[corner], label=corner)
     for level, style in ((180, "-"), (220, "-"), (188, ":"), (212, ":")):
         axes.axhline(level, color="grey", linestyle=style, linewidth=0.8)
-    axes.set_xlabel("Temperature (C)")
-    axes.set_ylabel("Tap-1 pair gm (uS)")
-    axes.set_title("gm after the 27 C trim, 1.8 V, schematic")
-    axes.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("Temperature (C)", "Tap-1 pair gm (uS)"),
+           "gm after the 27 C trim, 1.8 V, schematic", "lower left", output)
 
 
 def wake_current(folder, output):
@@ -47,12 +53,8 @@ def wake_current(folder, output):
         data = np.loadtxt(path)
         axes.plot((data[:, 0] - 5e-6) * 1e6, data[:, 1] * 1e6, color=COLOURS[corner], label=corner)
     axes.set_xlim(-1, 10)
-    axes.set_xlabel("Time after en rises (us)")
-    axes.set_ylabel("Core current (uA)")
-    axes.set_title("Wake from power-down at 0 C, schematic")
-    axes.legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("Time after en rises (us)", "Core current (uA)"),
+           "Wake from power-down at 0 C, schematic", "lower right", output)
 
 
 def printed_figure(log, name):
@@ -73,12 +75,8 @@ def stage_settling(folder, output):
     for stage, style in zip(range(1, 5), ("-", "--", "-.", ":")):
         axes.plot((data[window, 0] - start) * 1e9, data[window, 2 * stage] * 1e3, style,
                   label=f"stage {stage}")
-    axes.set_xlabel("Time after the amplify phase starts (ns)")
-    axes.set_ylabel("Differential output (mV)")
-    axes.set_title("Gain-of-4 stages at tt, 20 mV step, schematic")
-    axes.legend(loc="lower right")
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("Time after the amplify phase starts (ns)", "Differential output (mV)"),
+           "Gain-of-4 stages at tt, 20 mV step, schematic", "lower right", output)
 
 
 def main():
