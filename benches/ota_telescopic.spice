@@ -8,7 +8,7 @@ XMtail tail itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd
 
 * INPUT PAIR
 * Four units a side at 1.25 uA, at M1's W/L per unit current and the length of a pipeline
-* stage's pair, so each side loads the summing node with about 35 fF a slice
+* stage's pair, so each side loads the summing node with about 45 fF a slice
 XMinp1 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMinp2 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMinp3 dn vinp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
