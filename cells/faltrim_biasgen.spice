@@ -48,9 +48,9 @@ XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 
 
 * PMOS CASCODE GATE
 * The other three copy units leave srep through Rsh and a replica cascode (three quarters of
-* an OTA cascode at 3.75 uA, w=37.5 l=2.5), so the pairs' drains sit one Rsh drop below their source. Rsh (about 90 kOhm) puts the
-* pairs at VSD near 0.32 V at every corner, where the output conductance of an L = 1 unit is
-* half its value at Vdsat + 0.1 V. It is the core's resistor at a copy of the core current, so
+* an OTA cascode at 3.75 uA, w=37.5 l=2.5), so the pairs' drains sit one Rsh drop below their
+* source. Rsh (about 90 kOhm) puts the pairs at VSD near 0.32 V at every corner, where the
+* output conductance of an L = 1 unit is half its value at Vdsat + 0.1 V. It is the core's resistor at a copy of the core current, so
 * the drop follows I/gm of M1 over temperature.
 XRsh srep xsh vss sky130_fd_pr__res_high_po w=0.69 l=190
 XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=37.5 l=2.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
