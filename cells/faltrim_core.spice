@@ -122,12 +122,4 @@ XMf tforce testb rbot vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMsn tsense_n testb rbot vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsp tsense_p testb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-Cw_pgate pgate vss 30f
-Cw_pdrv pdrv vss 10f
-Cw_pcas pcas vss 20f
-Cw_ncas ncas vss 15f
-Cw_ngate ngate vss 15f
-Cw_rbot rbot vss 10f
-
 .ends faltrim_core

@@ -108,8 +108,4 @@ XR0_29 s0_29 s0_30 vss sky130_fd_pr__res_high_po w=0.69 l=118.21
 XR0_30 s0_30 s0_31 vss sky130_fd_pr__res_high_po w=0.69 l=118.21
 XR0_31 s0_31 bot vss sky130_fd_pr__res_high_po w=0.69 l=118.21
 
-* WIRE LOADS
-Cw_top top vss 20f
-Cw_bot bot vss 20f
-
 .ends faltrim_trim
