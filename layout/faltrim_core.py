@@ -106,14 +106,12 @@ def mos(cell, x, y, w, lengths, kind="pfet", sd=SD, gate_side="bottom", bar=True
         heads = [(min(left, (left + right) / 2 - 0.165), max(right, (left + right) / 2 + 0.165)) for left, right in gates]
         for left, right in heads:
             rect(cell, POLY, left, near, right, far)
+    rect(cell, NPC, heads[0][0] - 0.02, edge + sign * 0.135, heads[-1][1] + 0.02, far + sign * 0.02)
+    low, high = sorted((contact, contact + sign * 0.17))
     for left, right in heads:
-        rect(cell, NPC, left - 0.02, edge + sign * 0.135, right + 0.02, far + sign * 0.02)
-        cuts(cell, LICON, left + 0.08, contact, right - 0.08, contact + sign * 0.17, 0.17, 0.17) if sign > 0 else \
-            cuts(cell, LICON, left + 0.08, contact - 0.17, right - 0.08, contact, 0.17, 0.17)
-        low, high = sorted((contact, contact + sign * 0.17))
+        cuts(cell, LICON, left + 0.08, low, right - 0.08, high, 0.17, 0.17)
         rect(cell, LI, left, low, right, high)
-    return {"strips": strips, "gates": gates, "heads": heads, "right": at, "top": top,
-            "contact": tuple(sorted((contact, contact + sign * 0.17)))}
+    return {"strips": strips, "gates": gates, "heads": heads, "right": at, "top": top, "contact": (low, high)}
 
 
 def gate_metal(cell, device, x1, x2):
@@ -121,7 +119,7 @@ def gate_metal(cell, device, x1, x2):
     low, high = device["contact"]
     rect(cell, MET1, x1, low - 0.06, x2, high + 0.06)
     for left, right in device["heads"]:
-        if right - left >= 0.17:
+        if min(right, x2) - max(left, x1) >= 0.17:
             cuts(cell, MCON, max(left, x1), low, min(right, x2), high, 0.17, 0.19)
 
 
