@@ -3,7 +3,7 @@ BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ri
 CORNER ?= tt
 SEED ?=
 
-.PHONY: setup typ corners trim test signoff plots layout
+.PHONY: setup typ corners trim test signoff plots gds layout layout-plot
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,13 +20,22 @@ trim:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: gds
 	for config in $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 plots:
 	python3 doc/plot_datasheet.py
 
-# The drawn core is not built yet, so this target fails rather than pass on nothing.
-layout:
-	@echo "make layout: the drawn core is not built yet (see signoff/pending)" >&2
-	@exit 1
+gds: build/layout/faltrim_core.gds
+
+build/layout/faltrim_core.gds: layout/faltrim_core.py
+	@python3 -c "import klayout.db" 2>/dev/null || { echo "make: the klayout Python module is missing (pip install klayout)" >&2; exit 1; }
+	python3 layout/faltrim_core.py $@
+
+layout: gds
+	@for tool in magic netgen; do command -v $$tool >/dev/null || { echo "make layout: $$tool is not on PATH" >&2; exit 1; }; done
+	signoff run signoff/faltrim_core.toml
+	signoff run signoff/faltrim.toml
+
+layout-plot: gds
+	python3 doc/plot_layout.py build/layout/faltrim_core.gds doc/layout.png

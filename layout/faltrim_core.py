@@ -175,6 +175,80 @@ def mim(cell, x, y, side):
 
 
 # PAIR ARRAY
+UNIT_WIDTH, UNIT_LENGTH = 3.8, 4.0   # each unit of M1 and M2 is two fingers, 7.6/4 in all
+GROUPS = [("M2", 4), ("M1", 2), ("M2", 8), ("M1", 2), ("M2", 4)]
+WELL_GAP = 1.8                       # diffusion to diffusion across wells at different potentials
+BUSES = ["rbot", "vdd", "n2", "n1"]  # met2, upward from each row
+BUS_WIDTH, BUS_PITCH = 0.6, 1.0
+ROW_PITCH = 9.75
+
+
+def pair_array(cell, x, y):
+    """M1 and M2 in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), each group in a
+    well of its own, between shorted dummy gates."""
+    nets = {"M1": ("vdd", "n1"), "M2": ("rbot", "n2")}
+    spans, left = [], x + 3.0
+    for name, units in GROUPS:
+        width = (2 * units + 2) * UNIT_LENGTH + (2 * units + 3) * SD
+        spans.append((name, units, left, left + width))
+        left += width + WELL_GAP
+    right = spans[-1][3]
+    rows = [y + 0.6, y + 0.6 + ROW_PITCH]
+    bus = {}
+    for row in rows:
+        base = row + UNIT_WIDTH + 0.6
+        for index, net in enumerate(BUSES):
+            low = base + index * BUS_PITCH
+            bus[row, net] = (low, low + BUS_WIDTH)
+            rect(cell, MET2, x + (1.5 if net == "vdd" else 0), low, right + (3.0 if net == "n1" else 1.5), low + BUS_WIDTH)
+        tap_low = base + len(BUSES) * BUS_PITCH + 0.2
+        for name, units, start, end in spans:
+            source, drain = nets[name]
+            device = mos(cell, start, row, UNIT_WIDTH, [UNIT_LENGTH] * (2 * units + 2), "pfet_lvt", bar=False)
+            strips = device["strips"]
+            # straps to the buses
+            for index, (a, b) in enumerate(strips):
+                net = drain if index % 2 == 0 and 0 < index < len(strips) - 1 else source
+                middle = (a + b) / 2
+                low, high = bus[row, net]
+                rect(cell, MET1, middle - 0.16, row + UNIT_WIDTH - 0.03, middle + 0.16, high)
+                via(cell, MET1, MET2, middle - 0.16, low, middle + 0.16, high)
+            # active gates on one bar
+            gate_metal(cell, device, device["gates"][1][0], device["gates"][-2][1])
+            # dummy gates to the outer strips
+            low, high = device["contact"]
+            for (a, b), (g, h) in ((strips[0], device["gates"][0]), (strips[-1], device["gates"][-1])):
+                middle = (a + b) / 2
+                rect(cell, LI, middle - 0.085, low, middle + 0.085, row)
+                rect(cell, LI, min(middle - 0.085, g), low, max(middle + 0.085, h), high)
+            # well tap above the row's buses
+            tap(cell, start, tap_low, end, tap_low + 0.35, "n")
+            for g, h in device["gates"][1:-1:4]:
+                middle = (g + h) / 2
+                low, high = bus[row, source]
+                rect(cell, MET1, middle - 0.16, low, middle + 0.16, tap_low + 0.2)
+                via(cell, MET1, MET2, middle - 0.16, low, middle + 0.16, high)
+    # pgate bars
+    for row in rows:
+        low, high = row - GATE_CONTACT - 0.17 - 0.06, row - GATE_CONTACT + 0.06
+        rect(cell, MET1, spans[0][2] + SD + UNIT_LENGTH, low, right + 4.3, high)
+        via(cell, MET1, MET3, right + 3.3, (low + high) / 2 - 0.5, right + 4.3, (low + high) / 2 + 0.5)
+    # wells
+    top = rows[-1] + UNIT_WIDTH + 0.6 + len(BUSES) * BUS_PITCH + 0.55
+    for name, units, start, end in spans:
+        rect(cell, NWELL, start - WELL, rows[0] - 0.3, end + WELL, top + WELL)
+    # joins of the two rows, left and right
+    columns = {"rbot": x + 0.3, "vdd": x + 1.8, "n2": right + 0.3, "n1": right + 1.8, "pgate": right + 3.3}
+    ports = {}
+    for net, left in columns.items():
+        low = rows[0] - 0.8 if net == "pgate" else bus[rows[0], net][0]
+        ports[net] = (MET3, (left, low, left + 1.0, top + 1.0))
+        rect(cell, MET3, *ports[net][1])
+        for row in rows:
+            if net != "pgate":
+                low, high = bus[row, net]
+                via(cell, MET2, MET3, left, low, left + 1.0, high)
+    return ports
 
 
 # TRIM ARRAY
