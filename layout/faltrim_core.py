@@ -180,6 +180,171 @@ def mim(cell, x, y, side):
 
 
 # TRIM ARRAY
+TRIM_LENGTH = 118.21
+TRIM_SLOTS = 71
+# row groups from the centre outwards, units a side
+TRIM_GROUPS = [(4, 1), ("main", 2), (3, 2), (2, 4), (1, 8), (0, 16)]
+SWITCH_FINGERS = [1, 2, 4, 8, 16, 32]
+SWITCH_WIDTH = 3.0
+TRIM_ROW = 0.7      # met2 row pitch
+
+
+def trim_array(cell, x, y):
+    left, bottom = x + 0.5, y + 2.2
+    top = bottom + 2 * RES_HEAD + TRIM_LENGTH
+    centre = TRIM_SLOTS // 2
+    right = left + (TRIM_SLOTS - 1) * RES_PITCH + RES_WIDTH
+    strap, edge = right + 0.8, right + 3.8
+
+    def mid(slot):
+        return left + slot * RES_PITCH + RES_WIDTH / 2
+
+    def row(level, x1, x2):
+        rect(cell, MET2, min(x1, x2) - 0.2, level, max(x1, x2) + 0.2, level + 0.4)
+
+    def pad_via(slot, level):
+        via(cell, MET1, MET2, mid(slot) - 0.2, level, mid(slot) + 0.2, level + 0.4)
+
+    def rise(slot, level):
+        rect(cell, MET1, mid(slot) - 0.2, top - 0.5, mid(slot) + 0.2, level + 0.4)
+        pad_via(slot, level)
+
+    # resistor row
+    pads = [resistor(cell, left + slot * RES_PITCH, bottom, TRIM_LENGTH) for slot in range(TRIM_SLOTS)]
+    resistor_implants(cell, left, bottom, right, top)
+
+    # group slots, outer to inner on the left, mirrored on the right
+    chains, inner = {5: [centre]}, centre
+    for group, count in TRIM_GROUPS:
+        half = list(range(inner - count, inner))
+        chains[group] = half + [TRIM_SLOTS - 1 - slot for slot in reversed(half)]
+        inner -= count
+    main = chains.pop("main")
+
+    # rows over the pads and above the row
+    top_sense_row, top_row, bot_row = top - 1.95, top - 1.25, top - 0.55
+    bot_sense_row, bottom_cross_row = bottom + 0.3, bottom + 1.0
+    levels = iter(top + 0.2 + TRIM_ROW * n for n in range(10))
+
+    # switch columns, an inverter over each switch
+    widths = [SD + fingers * (0.15 + SD) for fingers in SWITCH_FINGERS]
+    spans = [0.7 + max(width, 0.73) + 0.6 for width in widths]
+    column = mid(centre) - 0.7 - widths[5] / 2 - sum(spans[:5])
+    switch_bottom = top + 0.2 + TRIM_ROW * 10 + 0.7
+    inverter_bottom = switch_bottom + SWITCH_WIDTH + 0.9
+    nmos_bottom = inverter_bottom + 1.64
+    tap_bottom = nmos_bottom + 0.87
+    vss_middle = tap_bottom + 0.205
+    block_top = nmos_bottom + 1.57
+    first = column
+    ports, drops, taps = {}, {}, []
+    for bit, fingers in enumerate(SWITCH_FINGERS):
+        switch = mos(cell, column + 0.7, switch_bottom, SWITCH_WIDTH, [0.15] * fingers, gate_side="top", bar=fingers > 1)
+        gate_metal(cell, switch, column + 0.7, max(switch["right"], column + 1.43))
+        # sources up to the top bus, drains down to a bar
+        for a, b in switch["strips"][0::2]:
+            via(cell, MET1, MET2, (a + b) / 2 - 0.16, switch_bottom + 0.3, (a + b) / 2 + 0.16, switch_bottom + 2.7)
+        drains = switch["strips"][1::2]
+        middle = sum(drains[len(drains) // 2]) / 2
+        for a, b in drains:
+            rect(cell, MET1, (a + b) / 2 - 0.115, switch_bottom - 0.65, (a + b) / 2 + 0.115, switch_bottom + 0.03)
+        rect(cell, MET1, min(drains[0][0], middle - 0.2), switch_bottom - 0.65, max(drains[-1][1], middle + 0.2), switch_bottom - 0.25)
+        via(cell, MET1, MET3, middle - 0.2, switch_bottom - 0.65, middle + 0.2, switch_bottom - 0.25)
+        drops[bit] = middle
+        # bit inverter
+        taps.append(column)
+        tap(cell, column, inverter_bottom, column + 0.41, inverter_bottom + 1.0)
+        # The NMOS sits 0.64 um above the PMOS, so that both draw the same gate head.
+        pmos = mos(cell, column + 0.7, inverter_bottom, 1.0, [0.15], gate_side="top", bar=False)
+        mos(cell, column + 0.7, nmos_bottom, 0.42, [0.15], kind="nfet", gate_side="bottom", bar=False)
+        source, drain = (sum(pmos["strips"][0]) / 2, sum(pmos["strips"][1]) / 2)
+        via(cell, MET1, MET2, source - 0.16, inverter_bottom + 0.3, source + 0.16, inverter_bottom + 0.7)
+        rect(cell, MET1, drain - 0.115, switch_bottom + SWITCH_WIDTH + 0.175, drain + 0.115, nmos_bottom + 0.39)
+        rect(cell, MET1, source - 0.115, nmos_bottom + 0.03, source + 0.115, vss_middle)
+        # input from the shared gate head, out on met2 to the top edge
+        rect(cell, LI, column, inverter_bottom + 1.235, pmos["heads"][0][1], inverter_bottom + 1.405)
+        via(cell, LI, MET2, column, inverter_bottom + 1.15, column + 0.4, inverter_bottom + 1.55)
+        rect(cell, MET2, column - 0.05, inverter_bottom + 1.15, column + 0.45, block_top)
+        ports[f"t{bit}"] = (MET2, (column - 0.05, block_top - 1.0, column + 0.45, block_top))
+        last = switch["right"]
+        column += spans[bit]
+    taps.append(last - 0.41)
+    tap(cell, last - 0.41, inverter_bottom, last, inverter_bottom + 1.0)
+    rect(cell, NWELL, first - 0.3, switch_bottom - 0.3, last + 0.3, inverter_bottom + 1.24)
+    tap(cell, first, tap_bottom, last, tap_bottom + 0.41, kind="p")
+
+    # supplies
+    for at in taps:
+        via(cell, MET1, MET2, at + 0.005, inverter_bottom + 0.3, at + 0.405, inverter_bottom + 0.7)
+    rect(cell, MET2, first - 0.05, inverter_bottom + 0.1, edge, inverter_bottom + 0.9)
+    rect(cell, MET1, left, vss_middle - 0.25, edge, vss_middle + 0.25)
+    via(cell, MET1, MET2, edge - 1.0, vss_middle - 0.25, edge, vss_middle + 0.25)
+    ports["vdd"] = (MET2, (edge - 1.0, inverter_bottom + 0.1, edge, inverter_bottom + 0.9))
+    ports["vss"] = (MET2, (edge - 1.0, vss_middle - 0.25, edge, vss_middle + 0.25))
+
+    # dummies, both ends and body on vss
+    for outer, inner_slot in ((0, 1), (TRIM_SLOTS - 1, TRIM_SLOTS - 2)):
+        x1, x2 = sorted((left + outer * RES_PITCH, left + inner_slot * RES_PITCH))
+        rect(cell, MET1, x1 + 0.05, bottom + 0.025, x2 + RES_WIDTH - 0.05, vss_middle)
+
+    # main resistor, Kelvin rows apart from the rows that carry the current
+    for slot in main:
+        for level in (top_sense_row, top_row, bot_sense_row):
+            pad_via(slot, level)
+    row(top_row, mid(main[0]), mid(main[-1]))
+    row(top_sense_row, mid(main[0]), edge - 0.2)
+    rect(cell, MET2, edge - 1.0, top_sense_row - 0.05, edge, top_sense_row + 0.45)
+    ports["top_sense"] = (MET2, (edge - 1.0, top_sense_row - 0.05, edge, top_sense_row + 0.45))
+    row(bot_sense_row, mid(centre - 4), mid(main[-1]))
+    rect(cell, MET2, mid(centre - 4) - 0.25, y, mid(centre - 4) + 0.25, bot_sense_row + 0.4)
+    ports["bot_sense"] = (MET2, (mid(centre - 4) - 0.25, y, mid(centre - 4) + 0.25, bot_sense_row + 0.4))
+
+    # top bus down to the main resistor
+    source_drop = mid(main[-2])
+    rect(cell, MET2, first + 0.6, switch_bottom + 0.3, edge, switch_bottom + 2.7)
+    via(cell, MET2, MET3, source_drop - 0.2, switch_bottom + 0.3, source_drop + 0.2, switch_bottom + 0.7)
+    rect(cell, MET3, source_drop - 0.2, top_row, source_drop + 0.2, switch_bottom + 0.7)
+    via(cell, MET2, MET3, source_drop - 0.2, top_row, source_drop + 0.2, top_row + 0.4)
+    ports["top"] = (MET2, (edge - 1.0, switch_bottom + 0.3, edge, switch_bottom + 2.7))
+
+    # bot along the bottom edge, and its strap to the chain ends at the top
+    bot_left = mid(main[0]) - 0.35
+    rect(cell, MET2, bot_left, y, strap + 2.0, y + 1.5)
+    for slot in main + [centre]:
+        rect(cell, MET1, mid(slot) - 0.2, y + 0.2, mid(slot) + 0.2, bottom + 0.5)
+        via(cell, MET1, MET2, mid(slot) - 0.2, y + 0.2, mid(slot) + 0.2, y + 1.3)
+    via(cell, MET2, MET3, strap, y, strap + 2.0, y + 1.5)
+    rect(cell, MET3, strap, y, strap + 2.0, bot_row + 0.4)
+    via(cell, MET2, MET3, strap, bot_row, strap + 2.0, bot_row + 0.4)
+    ports["bot"] = (MET2, (bot_left, y, strap + 2.0, y + 1.5))
+
+    # shunt chains, joints alternately at the bottom and the top
+    for bit, chain in chains.items():
+        for step, (a, b) in enumerate(zip(chain, chain[1:])):
+            end = step % 2
+            if abs(a - b) == 1:
+                one, two = pads[min(a, b)][end], pads[max(a, b)][end]
+                rect(cell, MET1, one[0], one[1], two[2], two[3])
+            elif end:
+                level = next(levels)
+                rise(a, level)
+                rise(b, level)
+                row(level, mid(a), mid(b))
+            else:
+                pad_via(a, bottom_cross_row)
+                pad_via(b, bottom_cross_row)
+                row(bottom_cross_row, mid(a), mid(b))
+        # switch drain to the first unit
+        level = next(levels)
+        rise(chain[0], level)
+        rect(cell, MET3, drops[bit] - 0.2, level, drops[bit] + 0.2, switch_bottom - 0.25)
+        via(cell, MET2, MET3, drops[bit] - 0.2, level, drops[bit] + 0.2, level + 0.4)
+        row(level, mid(chain[0]), drops[bit])
+        # an even chain ends at the top
+        if len(chain) % 2 == 0:
+            pad_via(chain[-1], bot_row)
+    row(bot_row, mid(chains[4][-1]), strap + 1.8)
+    return ports
 
 
 # MIRROR AND BIAS
