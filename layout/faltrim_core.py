@@ -121,7 +121,7 @@ def gate_metal(cell, device, x1, x2):
     low, high = device["contact"]
     rect(cell, MET1, x1, low - 0.06, x2, high + 0.06)
     for left, right in device["heads"]:
-        if right - left >= 0.17:
+        if min(right, x2) - max(left, x1) >= 0.17:
             cuts(cell, MCON, max(left, x1), low, min(right, x2), high, 0.17, 0.19)
 
 
@@ -183,6 +183,221 @@ def mim(cell, x, y, side):
 
 
 # MIRROR AND BIAS
+def mirror_bias(cell, x, y):
+    top = y + 68.6
+    ports = {}
+
+    def stack(lower, upper, cx, cy):
+        half = {MET2: 0.16, MET3: 0.185, MET4: 0.19}[upper]
+        via(cell, lower, upper, cx - half, cy - half, cx + half, cy + half)
+
+    def wire(layer, x1, y1, x2, y2, width):
+        """A straight wire between two centre points."""
+        rect(cell, layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+    def centres(device):
+        return [(left + right) / 2 for left, right in device["strips"]], \
+            [(left + right) / 2 for left, right in device["gates"]]
+
+    # trunks
+    trunk = {"pgate": x + 85.5, "pcas": x + 87.0, "ngate": x + 88.5, "ncas": x + 90.0}
+    for name, bottom in (("pgate", y), ("pcas", y + 5.7), ("ngate", y + 3.7), ("ncas", y + 2.7)):
+        rect(cell, MET3, trunk[name] - 0.5, bottom, trunk[name] + 0.5, top)
+        ports[name] = (MET3, (trunk[name] - 0.5, top - 1, trunk[name] + 0.5, top))
+    ports["pgate_top"] = ports["pgate"]
+    ports["pgate"] = (MET3, (trunk["pgate"] - 0.5, y, trunk["pgate"] + 0.5, y + 1))
+    rect(cell, MET3, x + 91.0, y + 13.3, x + 93.0, top)
+    ports["vss"] = (MET3, (x + 91.0, top - 1, x + 93.0, top))
+
+    def to_trunk(name, x1, cy):
+        wire(MET2, x1, cy, trunk[name], cy, 0.32)
+        stack(MET2, MET3, trunk[name], cy)
+
+    # PMOS cascodes
+    line = {"pcas": y + 5.9, "pgate": y + 4.9, "ngate": y + 3.9, "ncas": y + 2.9}
+    first = {}
+    for left, drain, source in ((x + 50.0, "pgate", "n1"), (x + 63.3, "ncas", "n2")):
+        d = mos(cell, left, y + 1.65, 5, [1] * 8, "pfet_lvt", gate_side="top")
+        strips, gates = centres(d)
+        rect(cell, NWELL, left - 0.6, y + 0.5, d["right"] + 0.6, y + 7.5)
+        tap(cell, left, y + 0.9, d["right"], y + 1.25)
+        for c in strips[1::2]:
+            stack(MET1, MET2, c, line[drain])
+        for c in strips[::2]:
+            rect(cell, MET1, c - 0.16, y + 1.0, c + 0.16, y + 1.7)
+        gate_metal(cell, d, d["gates"][0][0], d["gates"][-1][1])
+        stack(MET1, MET2, gates[4], y + 6.97)
+        wire(MET2, gates[4], y + 6.97, gates[4], line["pcas"], 0.32)
+        via(cell, MET1, MET2, left + 4.3, y + 0.915, left + 6.3, y + 1.235)
+        ports[source] = (MET2, (left + 4.3, y, left + 6.3, y + 1.235))
+        first[source] = strips[1], gates[4]
+    wire(MET2, first["n1"][0], line["pgate"], trunk["pgate"], line["pgate"], 0.4)
+    wire(MET2, first["n1"][1], line["pcas"], trunk["pcas"], line["pcas"], 0.4)
+    wire(MET2, first["n2"][0], line["ncas"], x + 94.345, line["ncas"], 0.4)
+    for name in ("pgate", "pcas", "ncas"):
+        stack(MET2, MET3, trunk[name], line[name])
+
+    # NMOS cascodes
+    sources = {}
+    for left, drain, source in ((x + 75.5, "ngate", "n3"), (x + 79.2, "pcas", "n4")):
+        d = mos(cell, left, y + 1.65, 5, [1, 1], "nfet")
+        (s0, s1, s2), _ = centres(d)
+        stack(MET1, MET2, s1, line[drain])
+        for c in (s0, s2):
+            rect(cell, MET1, c - 0.16, y + 6.6, c + 0.16, y + 7.65)
+        rect(cell, MET1, s0 - 0.16, y + 7.25, s2 + 0.16, y + 7.65)
+        stack(MET1, MET3, s1, y + 7.45)
+        sources[source] = s1
+        gate_metal(cell, d, d["gates"][0][0], d["gates"][-1][1])
+        stack(MET1, MET2, s1, y + 1.33)
+        wire(MET2, s1, y + 1.33, s1, line["ncas"], 0.32)
+    wire(MET2, sources["n3"], line["ngate"], trunk["ngate"], line["ngate"], 0.4)
+    stack(MET2, MET3, trunk["ngate"], line["ngate"])
+
+    # NMOS mirror, ABBA in each row, dummy gates on vss at the ends
+    level = {"n3": 1.2, "n4": 2.8}
+    unit = {2: "n3", 4: "n4", 6: "n4", 8: "n3"}
+    for row in (y + 9.0, y + 14.9):
+        d = mos(cell, x + 0.5, row, 4, [8] * 10, "nfet", bar=False)
+        strips, gates = centres(d)
+        rect(cell, NPC, d["gates"][0][0] - 0.02, row - 0.505, d["gates"][-1][1] + 0.02, row - 0.135)
+        tap(cell, x + 0.5, row + 4.4, d["right"], row + 4.75, "p")
+        rail = row + 4.575
+        for i, c in enumerate(strips):
+            if i in unit:
+                stack(MET1, MET2, c, row + level[unit[i]])
+            else:
+                rect(cell, MET1, c - 0.16, row + 3.9, c + 0.16, rail)
+        gate_metal(cell, d, d["strips"][0][0], d["gates"][0][1])
+        gate_metal(cell, d, d["gates"][9][0], d["strips"][10][1])
+        for c in (strips[0], strips[10]):
+            rect(cell, MET1, c - 0.16, row - 0.465, c + 0.16, row + 0.1)
+        gate_metal(cell, d, d["gates"][1][0], d["gates"][8][1])
+        stack(MET1, MET2, gates[8], row - 0.32)
+        to_trunk("ngate", gates[8], row - 0.32)
+        for name, start in (("n3", strips[2]), ("n4", strips[4])):
+            wire(MET2, start, row + level[name], sources[name], row + level[name], 0.32)
+            stack(MET2, MET3, sources[name], row + level[name])
+        rect(cell, MET1, d["right"] - 0.3, rail - 0.145, x + 93.0, rail + 0.145)
+        via(cell, MET1, MET3, x + 91.1, rail - 0.185, x + 92.9, rail + 0.185)
+    for name in ("n3", "n4"):
+        wire(MET3, sources[name], y + 7.45, sources[name], y + 14.9 + level[name], 0.4)
+
+    # mode logic and power-down
+    low, high = y + 20.05, y + 24.45
+    rail = high + 1.575
+    track = {"enp": y + 23.6, "enb": y + 23.05, "testb": y + 22.5, "tmode": y + 21.95}
+    pairs = {}
+    for name, left, width in (("a", x + 9.0, 0.42), ("b", x + 13.0, 0.84), ("m", x + 79.5, 1.0)):
+        n = mos(cell, left, low, width, [0.15, 0.15], "nfet", sd=0.8, gate_side="top", bar=name == "m")
+        p = mos(cell, left, high, 1, [0.15, 0.15], "pfet", sd=0.8, bar=name == "m")
+        pairs[name] = centres(n)
+        if name == "m":
+            gate_metal(cell, n, n["heads"][0][0], n["heads"][0][1])
+            gate_metal(cell, p, p["heads"][0][0], p["heads"][0][1])
+            continue
+        for gate in centres(n)[1]:
+            gate_metal(cell, n, gate - 0.115, gate + 0.115)
+            gate_metal(cell, p, gate - 0.115, gate + 0.115)
+            rect(cell, MET1, gate - 0.115, low + width + 0.175, gate + 0.115, high - 0.175)
+    (a0, a1, a2), (en, a_enb) = pairs["a"]
+    (b0, b1, b2), (b_tmode, b_enb) = pairs["b"]
+    (m0, m1, m2), _ = pairs["m"]
+    for left, right in ((x + 8.4, x + 16.3), (x + 78.9, x + 82.8)):
+        rect(cell, NWELL, left, high - 0.6, right, rail + 0.575)
+        tap(cell, left + 0.6, rail - 0.175, right - 0.6, rail + 0.175)
+    rect(cell, MET1, x + 9.0, rail - 0.145, x + 82.2, rail + 0.145)
+    for c in (a1, b0, b2, m1):
+        rect(cell, MET1, c - 0.115, high + 0.9, c + 0.115, rail)
+    for c in (a1, b2, m1):
+        rect(cell, MET1, c - 0.115, y + 19.5, c + 0.115, low + 0.1)
+    # enb and enp
+    for c in (a0, a2):
+        rect(cell, MET1, c - 0.115, low + 0.39, c + 0.115, high + 0.03)
+    for c in (a0, a_enb, b_enb, m1):
+        stack(MET1, MET2, c, track["enb"])
+    for c in (a2, m1):
+        stack(MET1, MET2, c, track["enp"])
+    rect(cell, MET1, m1 - 0.115, low + 1.175, m1 + 0.115, track["enb"])
+    rect(cell, MET1, m1 - 0.115, track["enp"], m1 + 0.115, high - 0.175)
+    wire(MET2, a0, track["enb"], m1, track["enb"], 0.32)
+    wire(MET2, a2, track["enp"], m1, track["enp"], 0.32)
+    for c, height, name in ((m0, high + 0.25, "pgate"), (m2, high + 0.75, "pcas"),
+                            (m0, low + 0.25, "ngate"), (m2, low + 0.75, "ncas")):
+        stack(MET1, MET2, c, height)
+        to_trunk(name, c, height)
+    # testb
+    rect(cell, MET1, b0 - 0.115, low + 0.81, b0 + 0.115, track["testb"])
+    rect(cell, MET1, b1 - 0.115, track["testb"], b1 + 0.115, high + 0.03)
+    stack(MET1, MET3, b0, track["testb"])
+    stack(MET1, MET2, b1, track["testb"])
+    wire(MET2, b0, track["testb"], b1, track["testb"], 0.32)
+    # tmode and its pull-down
+    d = mos(cell, x + 17.0, low, 0.42, [10], "nfet", sd=0.8, gate_side="top", bar=False)
+    (tmode, t1), (t_gate,) = centres(d)
+    rect(cell, MET1, tmode - 0.115, low + 0.39, tmode + 0.115, track["tmode"])
+    rect(cell, MET1, t1 - 0.115, y + 19.5, t1 + 0.115, low + 0.1)
+    stack(MET1, MET3, tmode, track["tmode"])
+    stack(MET1, MET2, b_tmode, track["tmode"])
+    wire(MET2, b_tmode, track["tmode"], tmode, track["tmode"], 0.32)
+    gate_metal(cell, d, t_gate - 0.5, t_gate + 0.5)
+    rect(cell, MET1, t_gate - 0.115, low + 0.595, t_gate + 0.115, rail)
+    # en, tmode and vdd to the top edge
+    stack(MET1, MET3, en, track["testb"])
+    for name, c, bottom in (("en", en, track["testb"]), ("tmode", tmode, track["tmode"])):
+        rect(cell, MET3, c - 0.5, bottom - 0.185, c + 0.5, top)
+        ports[name] = (MET3, (c - 0.5, top - 1, c + 0.5, top))
+    via(cell, MET1, MET3, x + 19.6, rail - 0.185, x + 21.4, rail + 0.185)
+    rect(cell, MET3, x + 19.5, rail - 0.185, x + 21.5, top)
+    ports["vdd"] = (MET3, (x + 19.5, top - 1, x + 21.5, top))
+
+    # force and Kelvin switches
+    switch = x + 1.5
+    gate = switch + 0.875
+    for source, drain, bottom, w, column in (("rbot_force", "tforce", y + 30.0, 2, x + 7.4),
+                                             ("rbot_sense", "tsense_n", y + 33.5, 1, x + 6.0),
+                                             ("top_sense", "tsense_p", y + 36.0, 1, x + 4.6)):
+        d = mos(cell, switch, bottom, w, [0.15], "pfet", sd=0.8, bar=False)
+        middle = bottom + w / 2
+        gate_metal(cell, d, gate - 0.115, gate + 0.115)
+        stack(MET1, MET2, switch + 0.4, middle)
+        rect(cell, MET2, x, middle - 0.3, switch + 0.56, middle + 0.3)
+        ports[source] = (MET2, (x, middle - 0.3, switch + 0.56, middle + 0.3))
+        stack(MET1, MET2, switch + 1.35, middle)
+        wire(MET2, switch + 1.35, middle, column, middle, 0.32)
+        stack(MET2, MET3, column, middle)
+        rect(cell, MET3, column - 0.5, middle - 0.185, column + 0.5, top)
+        ports[drain] = (MET3, (column - 0.5, top - 1, column + 0.5, top))
+    rect(cell, NWELL, x + 0.9, y + 29.2, x + 3.85, y + 38.3)
+    tap(cell, switch, y + 37.5, switch + 1.75, y + 37.85)
+    rect(cell, MET1, switch + 1.6, y + 37.53, x + 21.5, y + 37.82)
+    via(cell, MET1, MET3, x + 19.6, y + 37.49, x + 21.4, y + 37.86)
+    rect(cell, MET1, gate - 0.115, y + 28.34, gate + 0.115, y + 35.825)
+    stack(MET1, MET2, gate, y + 28.5)
+    wire(MET2, gate, y + 28.5, b0, y + 28.5, 0.32)
+    stack(MET2, MET3, b0, y + 28.5)
+    wire(MET3, b0, track["testb"], b0, y + 28.5, 0.4)
+
+    # cascode bias resistors
+    resistor(cell, x + 94.0, y + 1.2, 62.58)
+    resistor(cell, x + 95.2, y + 10.08, 51.96)
+    resistor_implants(cell, x + 94.0, y + 1.2, x + 95.2 + RES_WIDTH, y + 1.2 + 62.58 + 2 * RES_HEAD)
+    stack(MET1, MET2, x + 94.345, line["ncas"])
+    stack(MET1, MET2, x + 94.345, y + 67.2)
+    to_trunk("ngate", x + 94.345, y + 67.2)
+    stack(MET1, MET2, x + 95.545, y + 11.2)
+    to_trunk("pcas", x + 95.545, y + 11.2)
+
+    # pcas bypass
+    mim(cell, x + 52.4, y + 34.6, 30)
+    rect(cell, MET3, x + 79.6, y + 64.6, x + 82.6, top)
+    ports["pdrv"] = (MET3, (x + 79.6, top - 1, x + 82.6, top))
+    stack(MET1, MET2, x + 95.545, y + 65.4)
+    wire(MET2, x + 81.5, y + 65.4, x + 95.545, y + 65.4, 0.32)
+    stack(MET2, MET3, x + 81.5, y + 65.4)
+    rect(cell, MET4, x + 82.0, y + 48.0, trunk["pcas"] + 0.5, y + 50.0)
+    via(cell, MET3, MET4, trunk["pcas"] - 0.5, y + 48.0, trunk["pcas"] + 0.5, y + 50.0)
+    return ports
 
 
 # CORE
