@@ -175,21 +175,25 @@ def mim(cell, x, y, side):
 
 
 # PAIR ARRAY
-UNIT_WIDTH, UNIT_LENGTH = 3.8, 4.0   # each unit of M1 and M2 is two fingers, 7.6/4 in all
+# Each unit of M1 and M2 is one finger of 7.6/4 like the schematic's copies of it, since the
+# kit bins pfet_01v8_lvt by width and a 3.8 um finger is another model.
+UNIT_WIDTH, UNIT_LENGTH = 7.6, 4.0
+UNIT_PITCH = 2 * SD + UNIT_LENGTH + 0.27
 GROUPS = [("M2", 4), ("M1", 2), ("M2", 8), ("M1", 2), ("M2", 4)]
 WELL_GAP = 1.8                       # diffusion to diffusion across wells at different potentials
 BUSES = ["rbot", "vdd", "n2", "n1"]  # met2, upward from each row
 BUS_WIDTH, BUS_PITCH = 0.6, 1.0
-ROW_PITCH = 9.75
+ROW_PITCH = UNIT_WIDTH + 5.95
 
 
 def pair_array(cell, x, y):
     """M1 and M2 in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), each group in a
-    well of its own, between shorted dummy gates."""
+    well of its own between shorted dummies. Every unit is a diffusion of its own with its source
+    on the left, so all carry current the same way."""
     nets = {"M1": ("vdd", "n1"), "M2": ("rbot", "n2")}
     spans, left = [], x + 3.0
     for name, units in GROUPS:
-        width = (2 * units + 2) * UNIT_LENGTH + (2 * units + 3) * SD
+        width = (units + 2) * UNIT_PITCH - 0.27
         spans.append((name, units, left, left + width))
         left += width + WELL_GAP
     right = spans[-1][3]
@@ -200,31 +204,34 @@ def pair_array(cell, x, y):
         for index, net in enumerate(BUSES):
             low = base + index * BUS_PITCH
             bus[row, net] = (low, low + BUS_WIDTH)
-            rect(cell, MET2, x + (1.5 if net == "vdd" else 0), low, right + (3.0 if net == "n1" else 1.5), low + BUS_WIDTH)
+            rect(cell, MET2, x, low, right + (3.0 if net == "n2" else 1.5), low + BUS_WIDTH)
         tap_low = base + len(BUSES) * BUS_PITCH + 0.2
         for name, units, start, end in spans:
             source, drain = nets[name]
-            device = mos(cell, start, row, UNIT_WIDTH, [UNIT_LENGTH] * (2 * units + 2), "pfet_lvt", bar=False)
-            strips = device["strips"]
-            # straps to the buses
-            for index, (a, b) in enumerate(strips):
-                net = drain if index % 2 == 0 and 0 < index < len(strips) - 1 else source
-                middle = (a + b) / 2
-                low, high = bus[row, net]
-                rect(cell, MET1, middle - 0.16, row + UNIT_WIDTH - 0.03, middle + 0.16, high)
-                via(cell, MET1, MET2, middle - 0.16, low, middle + 0.16, high)
-            # active gates on one bar
-            gate_metal(cell, device, device["gates"][1][0], device["gates"][-2][1])
-            # dummy gates to the outer strips
-            low, high = device["contact"]
-            for (a, b), (g, h) in ((strips[0], device["gates"][0]), (strips[-1], device["gates"][-1])):
-                middle = (a + b) / 2
-                rect(cell, LI, middle - 0.085, low, middle + 0.085, row)
-                rect(cell, LI, min(middle - 0.085, g), low, max(middle + 0.085, h), high)
+            rect(cell, PSDM, start - IMPLANT, row - IMPLANT, end + IMPLANT, row + UNIT_WIDTH + IMPLANT)
+            rect(cell, LVTN, start + SD - 0.18, row - 0.18, end - SD + 0.18, row + UNIT_WIDTH + 0.18)
+            for slot in range(units + 2):
+                dummy = slot in (0, units + 1)
+                device = mos(cell, start + slot * UNIT_PITCH, row, UNIT_WIDTH, [UNIT_LENGTH], "pfet_lvt", bar=False)
+                # straps to the buses
+                for (a, b), net in zip(device["strips"], (source, source if dummy else drain)):
+                    middle = (a + b) / 2
+                    low, high = bus[row, net]
+                    rect(cell, MET1, middle - 0.16, row + UNIT_WIDTH - 0.03, middle + 0.16, high)
+                    via(cell, MET1, MET2, middle - 0.16, low, middle + 0.16, high)
+                low, high = device["contact"]
+                (a, b), (g, h) = device["strips"][0], device["gates"][0]
+                if dummy:
+                    # gate to its source strip
+                    middle = (a + b) / 2
+                    rect(cell, LI, middle - 0.085, low, middle + 0.085, row)
+                    rect(cell, LI, middle - 0.085, low, h, high)
+                else:
+                    gate_metal(cell, device, g, h)
             # well tap above the row's buses
             tap(cell, start, tap_low, end, tap_low + 0.35, "n")
-            for g, h in device["gates"][1:-1:4]:
-                middle = (g + h) / 2
+            for slot in range(1, units + 1, 2):
+                middle = start + slot * UNIT_PITCH + SD + UNIT_LENGTH / 2
                 low, high = bus[row, source]
                 rect(cell, MET1, middle - 0.16, low, middle + 0.16, tap_low + 0.2)
                 via(cell, MET1, MET2, middle - 0.16, low, middle + 0.16, high)
@@ -238,7 +245,7 @@ def pair_array(cell, x, y):
     for name, units, start, end in spans:
         rect(cell, NWELL, start - WELL, rows[0] - 0.3, end + WELL, top + WELL)
     # joins of the two rows, left and right
-    columns = {"rbot": x + 0.3, "vdd": x + 1.8, "n2": right + 0.3, "n1": right + 1.8, "pgate": right + 3.3}
+    columns = {"vdd": x + 0.3, "rbot": x + 1.8, "n1": right + 0.3, "n2": right + 1.8, "pgate": right + 3.3}
     ports = {}
     for net, left in columns.items():
         low = rows[0] - 0.8 if net == "pgate" else bus[rows[0], net][0]
@@ -467,6 +474,7 @@ def mirror_bias(cell, x, y):
         wire(MET2, gates[4], y + 6.97, gates[4], line["pcas"], 0.32)
         via(cell, MET1, MET2, left + 4.3, y + 0.915, left + 6.3, y + 1.235)
         ports[source] = (MET2, (left + 4.3, y, left + 6.3, y + 1.235))
+        rect(cell, MET2, *ports[source][1])
         first[source] = strips[1], gates[4]
     wire(MET2, first["n1"][0], line["pgate"], trunk["pgate"], line["pgate"], 0.4)
     wire(MET2, first["n1"][1], line["pcas"], trunk["pcas"], line["pcas"], 0.4)
@@ -638,8 +646,92 @@ def mirror_bias(cell, x, y):
 
 
 # CORE
+BIAS_X = 94.0
+
+
+def box(port):
+    return port[1]
+
+
 def draw():
     core = layout.create_cell("faltrim_core")
+    pair = pair_array(core, 0, 0)
+    channel = box(pair["vdd"])[3]
+    block_y = channel + 4.5
+    trim = trim_array(core, 0, block_y)
+    bias = mirror_bias(core, BIAS_X, block_y)
+    width = max(box(bias["vss"])[2], box(pair["pgate"])[2]) + 2.0
+    vdd_rail = (box(trim["vss"])[3] + 1.0, box(trim["vss"])[3] + 3.0)
+    vss_rail = (vdd_rail[1] + 0.5, vdd_rail[1] + 2.5)
+    top = vss_rail[1] + 1.0
+
+    # rbot from the array's bot to M2's sources
+    column, feed = box(pair["rbot"]), box(trim["bot"])
+    rect(core, MET3, column[0], column[3], column[2], channel + 2.2)
+    rect(core, MET3, column[0], channel + 0.7, feed[0] + 2.0, channel + 2.2)
+    rect(core, MET3, feed[0], channel + 0.7, feed[0] + 2.0, feed[3])
+    via(core, MET2, MET3, feed[0], feed[1], feed[0] + 2.0, feed[3])
+
+    # n1, pgate and n2 from the pair array up to the mirror block
+    for net, level in (("n1", channel + 0.7), ("pgate", channel + 1.7), ("n2", channel + 2.7)):
+        column, target = box(pair[net]), box(bias[net])
+        rect(core, MET3, column[0], column[3], column[2], level + 0.6)
+        via(core, MET2, MET3, column[0], level, column[2], level + 0.6)
+        rect(core, MET2, min(target[0], column[0]), level, max(target[2], column[2]), level + 0.6)
+        if net == "pgate":
+            via(core, MET2, MET3, target[0], level, target[2], level + 0.6)
+            rect(core, MET3, target[0], level, target[2], target[1])
+        else:
+            rect(core, MET2, target[0], level, target[2], target[1])
+
+    # Kelvin and force wires, apart from the feed
+    sense, target = box(trim["bot_sense"]), box(bias["rbot_sense"])
+    rect(core, MET2, sense[0], channel + 0.7, sense[2], sense[1])
+    rect(core, MET2, sense[0], channel + 0.7, 91.0, channel + 1.2)
+    via(core, MET2, MET3, 90.0, channel + 0.7, 91.0, channel + 1.2)
+    rect(core, MET3, 90.0, channel + 0.7, 91.0, target[3])
+    via(core, MET2, MET3, 90.0, target[1], 91.0, target[3])
+    rect(core, MET2, 90.0, target[1], target[0], target[3])
+    sense, target = box(trim["top_sense"]), box(bias["top_sense"])
+    rect(core, MET2, sense[2], sense[1], 89.0, sense[3])
+    via(core, MET2, MET3, 88.0, sense[1], 89.0, sense[3])
+    rect(core, MET3, 88.0, target[1], 89.0, sense[3])
+    via(core, MET2, MET3, 88.0, target[1], 89.0, target[3])
+    rect(core, MET2, 88.0, target[1], target[0], target[3])
+    force = box(bias["rbot_force"])
+    rect(core, MET2, 84.0, force[1], force[0], force[3])
+    via(core, MET2, MET3, 84.0, force[1], 85.8, force[3])
+
+    # supply rails
+    rect(core, MET4, 0, vdd_rail[0], width, vdd_rail[1])
+    rect(core, MET4, 0, vss_rail[0], width, vss_rail[1])
+    column = box(pair["vdd"])
+    rect(core, MET3, column[0], column[3], column[2], vdd_rail[1])
+    via(core, MET3, MET4, column[0], vdd_rail[0], column[2], vdd_rail[1])
+    for net, stub in (("top", 88.0), ("vdd", 88.0), ("vss", 90.0)):
+        port = box(trim[net])
+        rect(core, MET2, port[2], port[1], stub + 1.0, port[3])
+        via(core, MET2, MET3, stub, port[1], stub + 1.0, port[3])
+    for stub, start, (low, high) in ((88.0, box(trim["top"])[1], vdd_rail), (90.0, box(trim["vss"])[1], vss_rail)):
+        rect(core, MET3, stub, start, stub + 1.0, high)
+        via(core, MET3, MET4, stub, low, stub + 1.0, high)
+    for net, (low, high) in (("vdd", vdd_rail), ("vss", vss_rail)):
+        port = box(bias[net])
+        rect(core, MET3, port[0], port[3], port[2], high)
+        via(core, MET3, MET4, port[0], low, port[2], high)
+
+    # ports
+    label(core, MET4, "vdd", 0, vdd_rail[0], 4.0, vdd_rail[1])
+    label(core, MET4, "vss", 0, vss_rail[0], 4.0, vss_rail[1])
+    for bit in range(6):
+        port = box(trim[f"t{bit}"])
+        rect(core, MET2, port[0], port[3], port[2], top)
+        label(core, MET2, f"t{bit}", port[0], top - 1.0, port[2], top)
+    for net in ("en", "tmode", "tforce", "tsense_p", "tsense_n", "pdrv", "pgate_top", "pcas", "ncas", "ngate"):
+        port = box(bias[net])
+        rect(core, MET3, port[0], port[3], port[2], top)
+        label(core, MET3, net.replace("_top", ""), port[0], top - 1.0, port[2], top)
+    rect(core, BOUNDARY, 0, -0.5, width, top)
     return core
 
 
