@@ -35,18 +35,16 @@ Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
 .control
-save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(xdut.xcore.rbot)
 tran 10n 180u 0 0.1u
-let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
 * NORMAL-MODE CURRENT AT THE END OF EACH NORMAL STATE
-meas tran reference find core_current at=19u
-meas tran tmode_high_1 find core_current at=39u
-meas tran normal_2 find core_current at=99u
-meas tran tmode_high_2 find core_current at=159u
-meas tran normal_3 find core_current at=179u
+* Read as the voltage across the trim array, which is the core current times R at the run's code
+let core_voltage = v(vdd) - v(xdut.xcore.rbot)
+meas tran reference find core_voltage at=19u
+meas tran tmode_high_1 find core_voltage at=39u
+meas tran normal_2 find core_voltage at=99u
+meas tran tmode_high_2 find core_voltage at=159u
+meas tran normal_3 find core_voltage at=179u
 let worst = abs(tmode_high_1 - reference)
 foreach state tmode_high_2 normal_2 normal_3
   let deviation = abs($state - reference)
@@ -55,8 +53,8 @@ foreach state tmode_high_2 normal_2 normal_3
   end
 end
 let worst_pct = 100*worst/reference
-let reference_ua = reference*1e6
-echo "reference_ua = $&reference_ua"
+let reference_mv = reference*1e3
+echo "reference_mv = $&reference_mv"
 echo "worst_pct = $&worst_pct"
 .endc
 .end

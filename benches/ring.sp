@@ -26,23 +26,23 @@ Cvcp vcp 0 1p
 Ikick xdut.pgate 0 pulse(0 1u 10u 5n 5n 50n 1)
 
 .control
-save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(xdut.xcore.rbot)
 tran 5n 25u 0 20n
-let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* CORE CURRENT
+* Read as the voltage across the trim array, which is the current through R times R at the run's code
+let core_voltage = v(vdd) - v(xdut.xcore.rbot)
 
 * PEAK TO PEAK 10 TO 15 US AFTER THE KICK
-meas tran before avg core_current from=8u to=10u
-meas tran high max core_current from=20u to=25u
-meas tran low min core_current from=20u to=25u
+meas tran before avg core_voltage from=8u to=10u
+meas tran high max core_voltage from=20u to=25u
+meas tran low min core_voltage from=20u to=25u
 let ring_pct = 100*(high - low)/before
 echo "ring_pct = $&ring_pct"
 
 * LARGEST DEVIATION FROM 2 US AFTER THE KICK
-meas tran settled_high max core_current from=12.06u to=25u
-meas tran settled_low min core_current from=12.06u to=25u
+meas tran settled_high max core_voltage from=12.06u to=25u
+meas tran settled_low min core_voltage from=12.06u to=25u
 let settle_pct = 100*max(settled_high - before, before - settled_low)/before
 echo "settle_pct = $&settle_pct"
 .endc

@@ -20,13 +20,19 @@ Vota vota_supply 0 pwl(0 0 {tramp} {vdd})
 Rota vota_supply vdd_ota 0.5
 
 .control
-save @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(xdut.xcore.rbot) i(vitap4)
 let tstop = tramp + 40e-6
+let tail = tstop - 2e-6
 tran 10n $&tstop 0 0.2u
-let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* CORE CURRENT
+* The voltage across the trim array is the current through R times R at the run's code. Tap 4
+* carries one unit of the core current, so its meter at the end of the run puts the record in amperes.
+let core_voltage = v(vdd) - v(xdut.xcore.rbot)
+let tap_current = -i(vitap4)
+meas tran end_voltage avg core_voltage from=$&tail to=$&tstop
+meas tran end_current avg tap_current from=$&tail to=$&tstop
+let core_current = core_voltage*end_current/end_voltage
 wrdata current.txt core_current
 echo "t0 = $&tramp"
 .endc

@@ -27,12 +27,17 @@ Cvcn vcn 0 1p
 Cvcp vcp 0 1p
 
 .control
-save v(vdd) @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(xdut.xcore.rbot) i(vtap4)
 tran 10n 380u 0 0.5u
-let core_current = @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1e.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1f.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1g.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xm1h.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* CORE CURRENT
+* The voltage across the trim array is the current through R times R at the run's code. Tap 4
+* carries one unit of the core current, so its source at the end of the run puts the record in amperes.
+let core_voltage = v(vdd) - v(xdut.xcore.rbot)
+let tap_current = -i(vtap4)
+meas tran end_voltage avg core_voltage from=378u to=380u
+meas tran end_current avg tap_current from=378u to=380u
+let core_current = core_voltage*end_current/end_voltage
 let supply = v(vdd)
 set wr_singlescale
 wrdata supply.txt supply core_current
