@@ -44,9 +44,11 @@ def settling_time(time, current, start):
     """Return (seconds after start, final current) at which the current enters and
     stays within 1% of its final value.
 
-    The final value is the mean over the last 5% of the record's time. The record
-    fails when it is too short, when the final current is below 1 uA (the core
-    rested at zero), or when the current is still outside the band within that
+    The final value is the mean over the last 5% of the record's time. A core that
+    rests at zero (final current within 1 uA of zero) never settles, so it reads as
+    the whole record after start, a bound that fails any limit shorter than the
+    record. The record fails when it is too short, when the final current is 1 uA
+    or more below zero, or when the current is still outside the band within that
     last 5%, where settling cannot be told from drift.
     """
     time, current = _record(time, current, "current")
@@ -56,8 +58,10 @@ def settling_time(time, current, start):
     tail_start = time[-1] - FINAL_SHARE * (time[-1] - time[0])
     tail = time >= tail_start
     final = float(np.mean(current[tail]))
+    if final <= -MINIMUM_FINAL_CURRENT:
+        raise MeasureError(f"final current {final:g} A is negative, the record has the wrong sign")
     if final < MINIMUM_FINAL_CURRENT:
-        raise MeasureError(f"final current {final:g} A is below 1 uA, the core rests at zero")
+        return float(time[-1] - start), final
 
     outside = np.abs(current - final) > SETTLING_BAND * final
     if not np.any(outside):

@@ -73,6 +73,8 @@ def post_settling(folder, figures):
         raise BenchError("the deck printed no t0")
     data = read_columns(Path(folder) / "current.txt", 2)
     seconds, final = measure.settling_time(data[:, 0], data[:, 1], figures["t0"])
+    if final < measure.MINIMUM_FINAL_CURRENT:
+        print(f"the core rests at zero ({final:g} A), so t99_us is the whole record after t0", file=sys.stderr)
     return {"t99_us": seconds * 1e6, "final_ua": final * 1e6}
 
 

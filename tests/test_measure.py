@@ -61,16 +61,22 @@ def test_settling_already_settled_is_zero():
     assert seconds == 0.0 and final == pytest.approx(5e-6)
 
 
+@pytest.mark.parametrize("level", [1e-9, 0.0, -1e-9])
+def test_settling_core_at_zero_reads_whole_record(level):
+    time, _ = rising()
+    seconds, final = settling_time(time, np.full_like(time, level), START)
+    assert seconds == pytest.approx(time[-1] - START)
+    assert final == pytest.approx(level)
+
+
 @pytest.mark.parametrize(
     "case",
-    ["zero", "negative", "short", "ramp", "late_edge", "nan", "ends_before_start", "lengths"],
+    ["negative", "short", "ramp", "late_edge", "nan", "ends_before_start", "lengths"],
 )
 def test_settling_fails(case):
     time, current = rising()
     start = START
-    if case == "zero":
-        current = np.full_like(time, 1e-9)
-    elif case == "negative":
+    if case == "negative":
         current = -current
     elif case == "short":
         time, current = time[:10], current[:10]

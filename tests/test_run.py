@@ -86,6 +86,15 @@ def test_post_settling(tmp_path):
         post_settling(tmp_path, {})
 
 
+def test_post_settling_core_at_zero(tmp_path, capsys):
+    time = np.linspace(0, 45e-6, 451)
+    np.savetxt(tmp_path / "current.txt", np.column_stack([time, np.full_like(time, 2e-12)]))
+    figures = post_settling(tmp_path, {"t0": 5e-6})
+    assert figures["t99_us"] == pytest.approx(40)
+    assert figures["final_ua"] == pytest.approx(2e-6)
+    assert "rests at zero" in capsys.readouterr().err
+
+
 def test_post_supply(tmp_path):
     # Power-up to 1.62 V, then up to 1.98 V and back, 1% per volt about 1.8 V.
     time = np.linspace(0, 380e-6, 381)
