@@ -10,9 +10,10 @@ M1's unit is pfet_01v8_lvt at W = 7.6 um and L = 4 um. Each OTA input pair is bu
 same W/L at L = 1 um (W = 1.9 um), the length of a pipeline stage's pair, at M1's current per
 unit, so its gm is the core's gm scaled by its current.
 
-Every figure on this page comes from the schematic (no block is drawn yet), in the run
-``signoff run signoff/faltrim.toml`` unless the line names another run. No figure comes from
-the model, which is not built yet.
+The core is drawn. Every figure on this page comes from the run ``signoff run
+signoff/faltrim.toml``, which simulates the core extracted from its layout (capacitance only)
+with the start-up, the distribution mirror and the bias generator as schematics, unless the
+line names another run. No figure comes from the model, which is not built yet.
 
 Ports
 -----
@@ -88,27 +89,27 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - Conditions
    * - R after trim, error from R_target
      - within 1%
-     - -0.34% to +0.35%
+     - -0.33% to +0.27%
      - 27 C, 1.8 V, ten mismatch samples at each corner
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
-     - 195.1 uS to 204.2 uS
+     - 195.0 uS to 204.1 uS
      - every corner, temperature and supply
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
-     - 196.0 uS to 203.6 uS
+     - 195.9 uS to 203.5 uS
      - every corner and temperature, 1.8 V
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
-     - 192.0 uS to 207.5 uS
+     - 192.2 uS to 205.5 uS
      - ten samples at each corner, 0 C and 85 C
    * - Tap-1 current on a typical die
      - 40 uA within 3%
-     - 40.25 uA
+     - 40.23 uA
      - tt, 27 C, 1.8 V
    * - Tap 1 to tap 2 ratio error
      - within 1.5% at 3 sigma
-     - 0.55%
+     - 0.57%
      - 30 samples at tt
    * - Tap change from 0.55 V to 1.5 V
      - at most 1%
@@ -116,23 +117,23 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - ss
    * - Core current change over supply
      - at most 2%
-     - 0.21% (0.30% with mismatch)
+     - 0.18% (0.24% with mismatch)
      - worst corner (ff), and ten samples at each corner at 0 C and 85 C
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
-     - 1.22 us
+     - 1.09 us
      - worst of 0 C and 85 C at every corner
    * - Wake from power-down, to 1%
      - at most 20 us
-     - 1.86 us
+     - 1.75 us
      - worst of 0 C and 85 C at every corner
    * - Start-up sense current over pull-up current
      - at least 3
-     - 8.85
+     - 9.43
      - every corner at 0 C and 85 C, 1.62 V and 1.98 V, ten samples
    * - Current of the released kick devices
      - at most 1 nA
-     - 0.034 pA
+     - 0.028 pA
      - ff, 0 C, 1.98 V, ten samples
    * - Core loop gain, largest magnitude
      - at most 0.9
@@ -140,7 +141,7 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - worst corner (ff)
    * - Core current after a 1 uA, 50 ns kick into pgate
      - within 0.1% from 2 us on
-     - 0.0001%
+     - 0.00001%
      - every corner
    * - Own consumption, taps excluded
      - at most 180 uW
@@ -148,7 +149,7 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - tt
    * - Worst gm error of the four OTA pairs
      - at most 10%
-     - 1.04% at tt, 0.64% at ss, 0.76% at ff
+     - 1.00% at tt, 0.54% at ss, 0.42% at ff
      - power-up from a 1 us ramp with an OTA at each tap
    * - Spread of the four stages' settling time constants
      - at most 5%
@@ -156,7 +157,7 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - every corner, and ten samples at tt
    * - Gain error of the gain-of-4 stages
      - at most 1%
-     - 0.27% at tt, 0.20% at ss, 0.82% at ff (0.38% with mismatch)
+     - 0.27% at tt, 0.20% at ss, 0.83% at ff (0.39% with mismatch)
      - every corner, and ten samples at tt
    * - Trim array DNL
      - at most 0.5 LSB
@@ -164,14 +165,14 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - all 64 codes, ten samples at each corner
 
 At tt the whole bench reads vbn = 0.456 V, vcn = 0.785 V and vcp = 0.290 V, and the smallest
-VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.102 V (0.060 V at ff).
+VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.102 V (0.059 V at ff).
 
 Each stage bench runs the tap's OTA as a fully differential gain-of-4 switched-capacitor
 stage. Per slice the stage samples on 400 fF, amplifies with 100 fF and drives 200 fF a side,
 so everything scales 4, 2, 1 and 1 with the tap. The capacitors are kit MIM units and the
 switches nfet_01v8, and two-phase clocks with 1 ns edges come through 100 Ohm. A 20 mV
 differential step of either sign is sampled and amplified, and the settling time constant is
-fitted to the error in the amplify phase. It reads 29.5 ns at tt, 33.8 ns at ss and 37.2 ns
+fitted to the error in the amplify phase. It reads 29.6 ns at tt, 33.8 ns at ss and 37.1 ns
 at ff in all four stages. The stage's noise is not quoted.
 
 .. image:: gm_tap1_temperature.png
@@ -201,7 +202,38 @@ R_target is 11 240 ohm for every die. It was chosen at tt so that the tap-1 pair
 die trims to code 32, a slow die with high resistance near 51, and a fast die with low
 resistance near 11.
 
-Area
-----
+Drawn core
+----------
 
-Area is not reported yet, because no block is drawn.
+The core, faltrim_core with its trim array, is drawn by ``layout/faltrim_core.py``
+(``make gds``). The start-up, the distribution mirror and the bias generator are not drawn
+yet. The run ``signoff run signoff/faltrim_core.toml`` ends in SIGNOFF PASS. It finds no DRC
+error in the kit's KLayout deck or in Magic's full rules, and its LVS matches the core's
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Source
+   * - Area of the drawn core
+     - 33 976 um² (190 um by 179 um)
+     - faltrim_core.area_um2 from the LVS run above
+   * - Kelvin reading at code 32, error against one reference unit
+     - within 0.011% (limit 0.25%)
+     - row kelvin_r32 of the run above, core extracted, at each corner at 27 C and 1.8 V
+
+M1 and M2 stand in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), so both
+centroids sit at the array's centre. Each group lies in a well of its own (M2's at rbot,
+M1's at vdd) and ends in a shorted dummy unit inside that well, so every active unit has a
+gate at the unit pitch on both sides and is at least one pitch from a well edge. Every unit
+is one finger of 7.6 um by 4 um with its source on the left. The NMOS mirror is ABBA in
+each of two rows. The 67 units of the trim array stand in one row with two dummies at each
+end, the MSB shunt at the centre and every other group split evenly about it. The Kelvin
+switches join tsense_p and tsense_n to R_main's own end nodes by wires that carry no core
+current.
+
+.. image:: layout.png
+
+The layout plot is drawn by ``doc/plot_layout.py`` from the GDS that ``make gds`` writes.

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note below is a failure that we met while building the schematic, with its cause and
-the fix that is now in the cells or benches. Figures come from ``signoff sim`` runs of the
-schematic at the corner named, unless a note says otherwise.
+Each note below is a failure that we met while building the schematic or drawing the core,
+with its cause and the fix that is now in the cells, the layout script or the benches.
+Figures come from ``signoff sim`` runs of the schematic at the corner named, unless a note
+says otherwise.
 
 Core
 ----
@@ -164,8 +165,44 @@ Stage settled as two poles
    every corner, and the worst gain error is 0.82% at ff (W = 40 um at L = 2 um gave 0.88%,
    and W = 30 um at L = 1.5 um missed 1% at ff).
 
+Drawn core
+----------
+
+Two-finger units moved the taps by 6%
+   The first pair array drew each unit of M1 and M2 as two fingers of W = 3.8 um, so that
+   every unit carried current both ways. With the core extracted, tap 1 read 37.78 uA at tt,
+   27 C and 1.8 V against 40.25 uA on the schematic, and tap1_rated failed (``signoff sim
+   signoff/faltrim.toml gm --corner tt``). The kit bins pfet_01v8_lvt by width, so a 3.8 um
+   finger is another model than the 7.6 um units of the PMOS copies in the distribution
+   mirror and the bias generator, and the copies no longer mirrored M1. Each unit is now one
+   finger of 7.6 um on a diffusion of its own, with its source on the left, so every unit
+   still carries current the same way. Tap 1 then read 40.23 uA extracted.
+
+The first assembly left n1 and n2 open
+   LVS of the first assembled core found M1's and M2's drains apart from their cascodes.
+   The mirror block returned the n1 and n2 ports as met2 boxes but drew only the via over
+   them, and its own test had passed because the test's labels drew the metal. The block now
+   draws each port it returns, and a scratch check that every returned port is drawn found
+   no other.
+
+Kelvin reading low at ff and 85 C
+   Judged at each corner's own temperature and supply, the Kelvin reading at code 32 in
+   test mode read 0.43% below its reference unit at ff, 85 C and 1.98 V with the core
+   extracted (0.28% on the schematic). The five open shunt switches leak about 31 nA in all
+   there (read in the schematic at ff, 85 C), a path in parallel with R that takes 0.3% of
+   the 10 uA forced current. Production trims only at 27 C and 1.8 V, so the row kelvin_r32
+   is judged there, where the reading is within 0.011% at every corner. The leakage stays in
+   every normal-mode row at 85 C, which the extracted run meets.
+
 Trim procedure and runner
 -------------------------
+
+A core that never started gave no figure
+   The start-up benches find the settling time from the tap current, and the measure raised
+   an error when the final current was below 1 uA. A run with a dead core therefore ended
+   with no value, which counts as no catch for a planted fault. A final current within
+   1 uA of zero now reads as the whole record after the event, 40 us, which fails the 20 us
+   limit, and a negative final current is still an error.
 
 The 1 ms ramp was never simulated
    The startup deck sets ``.param tramp=1e-6`` for runs by hand. The runner placed it after

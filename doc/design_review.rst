@@ -5,6 +5,7 @@ The cases R1 to R11 were found before any circuit existed, by reading the specif
 the plan and working concrete cases through them by hand. A second reading of the plan, with
 no simulation, added S1 and S2, and P1 came from our own benches. R12 to R15 and R21 came from
 a review of the first whole schematic, which simulated single benches and its own probe decks.
+R19 and R20 came from a review of the plan for the drawn core.
 Each case below is one that held for the design as it stood. The table keeps its failing case,
 its severity, the fix that the design carries and the test or run that covers it now. Where no
 run covers a case yet, the row says so and the part stands on the pending list.
@@ -154,3 +155,20 @@ run covers a case yet, the row says so and the part stands on the pending list.
        its project rows stage_tau_match and stage_gain_error at every corner, and
        stage_tau_match_samples and stage_gain_error_samples with ten samples at tt, with
        the gm rows on the new pair.
+   * - R19
+     - In rows of M2, M1, M2, M1, M2 whose wells sit at different potentials, every M1 unit
+       would face a well gap with no poly beside it, and only eight of the 32 M2 units would.
+       The kit's models have no well-proximity terms, so no simulation shows the offset.
+     - Serious
+     - Each group of the pair array ends in a shorted dummy unit inside its own well, so every
+       M1 and M2 unit has a gate at the unit pitch on both sides and at least one pitch to a
+       well edge along the row.
+     - The layout script and its plot (doc/layout.png), and LVS, which drops the dummies as
+       shorted. The added capacitance on rbot is judged by core_loop (0.56) and by core_ring
+       and core_ring_settle (0% and 0.00001%) with the core extracted.
+   * - R20
+     - CI time on two cores was estimated at 70 to 80 CPU minutes from the plan's rates.
+     - Minor
+     - The whole of .ci/run is timed once pinned to two cores, with the layout checks and the
+       planted faults in it.
+     - README, which records that run.

@@ -26,50 +26,60 @@ capacitors scale down the pipe.
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/faltrim.toml`
-(`make signoff`). No block is drawn and the model is not built yet, so no figure comes from
-an extracted layout or from the model. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-gives the conditions of each.
+The core (faltrim_core with its trim array) is drawn. Every figure below comes from the run
+`signoff run signoff/faltrim.toml` (`make signoff`), which simulates the core extracted from
+its layout (capacitance only) and the start-up, the distribution mirror and the bias
+generator as schematics. The model is not built yet, so no figure comes from the model. The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions of each.
 
-| Row | Limit | Result (schematic) |
+| Row | Limit | Result (core extracted) |
 |---|---|---|
-| trim_r_error | within ±1% | −0.34% to +0.35% over 10 samples at each corner |
-| gm_tap1 | 180 to 220 uS | 195.1 to 204.2 uS |
-| gm_tap1_temp (stretch) | 188 to 212 uS | 196.0 to 203.6 uS |
-| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.55% |
+| trim_r_error | within ±1% | −0.33% to +0.27% over 10 samples at each corner |
+| gm_tap1 | 180 to 220 uS | 195.0 to 204.1 uS |
+| gm_tap1_temp (stretch) | 188 to 212 uS | 195.9 to 203.5 uS |
+| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.57% |
 | tap_compliance | at most 1% | 0.020% |
-| core_supply | at most 2% | 0.21% |
-| startup_time | at most 20 us | 1.22 us |
-| startup_zero | at most 20 us | 1.86 us |
+| core_supply | at most 2% | 0.18% |
+| startup_time | at most 20 us | 1.09 us |
+| startup_zero | at most 20 us | 1.75 us |
 | core_loop | at most 0.9 | 0.56 |
 | own_power | at most 180 uW | 82.1 uW |
-| function_typ | at most 10% | 1.04% |
-| function_corners | at most 10% | 1.04% |
+| function_typ | at most 10% | 1.00% |
+| function_corners | at most 10% | 1.00% |
 | model_agreement | at most 2% | not built yet |
 
 The project adds rows of its own, all met in the same run:
 
-| Row | Limit | Result (schematic) |
+| Row | Limit | Result (core extracted) |
 |---|---|---|
-| tap1_rated | 40 uA within 3% at tt | 40.25 uA |
-| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 192.0 to 207.5 uS |
-| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.30% |
-| startup_release | sense over pull-up current at least 3 | 8.85 |
-| startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.034 pA |
+| tap1_rated | 40 uA within 3% at tt | 40.23 uA |
+| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 192.2 to 205.5 uS |
+| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.24% |
+| startup_release | sense over pull-up current at least 3 | 9.43 |
+| startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.028 pA |
 | stage_tau_match | four stage time constants within 5% | 0.009% (2.4% over ten samples at tt) |
-| stage_gain_error | gain-of-4 stage error under 1% | 0.82% at ff (0.38% over ten samples at tt) |
-| mode_isolation | at most 1% | 0.006% |
-| core_ring, core_ring_settle | at most 0.1% | 0% and 0.0001% |
+| stage_gain_error | gain-of-4 stage error under 1% | 0.83% at ff (0.39% over ten samples at tt) |
+| mode_isolation | at most 1% | 0.001% |
+| core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
 | trim_dnl | at most 0.5 LSB | 0.11 LSB |
 
+The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose run
+`signoff run signoff/faltrim_core.toml` ends in SIGNOFF PASS. It has no DRC error in the
+kit's KLayout deck or in Magic's full rules, its LVS matches cells/faltrim_core.spice, and
+its one row, kelvin_r32, reads the core's resistance at code 32 through the Kelvin pins
+within 0.011% of a reference unit of the array's size at every corner (limit ±0.25%). LVS
+gives the core's area as 33 976 um² (190 um by 179 um). The planted LVS fault in the core
+and the planted start-up fault are both caught.
+
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
-pair at 202 uS and tap 1 at 40.25 uA at 27 C and 1.8 V on a typical die. The whole run takes
-about 28 CPU minutes, 3 minutes 50 seconds on eight cores.
+pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. The run of
+signoff/faltrim.toml takes about 42 CPU minutes, 5 minutes 45 seconds on eight cores.
 
 ## Getting started
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest
-and matplotlib, GNU make, and `signoff`, the sign-off command installed on the design machines.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest,
+matplotlib and the klayout module, KLayout, Magic and Netgen, GNU make, and `signoff`, the
+sign-off command installed on the design machines.
 `signoff run` judges every row of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 [signoff/pending](signoff/pending), each with its reason.
@@ -91,10 +101,12 @@ make setup test
 | `make test` | The unit tests (pytest) |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | The datasheet's plots, from the output of `make signoff` |
-| `make layout` | Fails for now, because the core is not drawn yet |
+| `make gds` | Writes the core's GDS, build/layout/faltrim_core.gds, from layout/faltrim_core.py |
+| `make layout` | The GDS, then `signoff run` on the drawn core and on the whole macro with the core extracted |
+| `make layout-plot` | The layout plot doc/layout.png, from the GDS |
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
+`signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Files
 
@@ -103,6 +115,7 @@ configuration in signoff/, and prints signoff/pending.
 | cells/ | One subcircuit a block: faltrim_core (with faltrim_trim), faltrim_startup, faltrim_mirror, faltrim_biasgen, and the top cell faltrim |
 | benches/ | Plain ngspice decks, one a bench, the OTA load and the shared pin fixture |
 | faltrim/ | The trim procedure, the bench runner and the measurements (Python) |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests, with the trim tables in tests/cases/ |
-| doc/ | Datasheet, design review, design notes and the plot script |
+| layout/ | The klayout.db script that draws the core |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| tests/ | Unit tests, with the trim tables in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | Datasheet, design review, design notes and the plot scripts |
