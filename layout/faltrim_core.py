@@ -186,16 +186,22 @@ BUS_WIDTH, BUS_PITCH = 0.6, 1.0
 ROW_PITCH = UNIT_WIDTH + 5.95
 
 
-def pair_array(cell, x, y):
-    """M1 and M2 in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), each group in a
-    well of its own between shorted dummies. Every unit is a diffusion of its own with its source
-    on the left, so all carry current the same way."""
-    nets = {"M1": ("vdd", "n1"), "M2": ("rbot", "n2")}
+def pair_spans(x):
+    """Each group's name, units and diffusion extent along a row, dummies included."""
     spans, left = [], x + 3.0
     for name, units in GROUPS:
         width = (units + 2) * UNIT_PITCH - 0.27
         spans.append((name, units, left, left + width))
         left += width + WELL_GAP
+    return spans
+
+
+def pair_array(cell, x, y):
+    """M1 and M2 in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), each group in a
+    well of its own between shorted dummies. Every unit is a diffusion of its own with its source
+    on the left, so all carry current the same way."""
+    nets = {"M1": ("vdd", "n1"), "M2": ("rbot", "n2")}
+    spans = pair_spans(x)
     right = spans[-1][3]
     rows = [y + 0.6, y + 0.6 + ROW_PITCH]
     bus = {}
@@ -268,6 +274,17 @@ SWITCH_WIDTH = 3.0
 TRIM_ROW = 0.7      # met2 row pitch
 
 
+def trim_slots():
+    """Each group's slots in the row, outer to inner on the left and mirrored on the right."""
+    centre = TRIM_SLOTS // 2
+    chains, inner = {5: [centre]}, centre
+    for group, count in TRIM_GROUPS:
+        half = list(range(inner - count, inner))
+        chains[group] = half + [TRIM_SLOTS - 1 - slot for slot in reversed(half)]
+        inner -= count
+    return chains
+
+
 def trim_array(cell, x, y):
     left, bottom = x + 0.5, y + 2.2
     top = bottom + 2 * RES_HEAD + TRIM_LENGTH
@@ -292,12 +309,7 @@ def trim_array(cell, x, y):
     pads = [resistor(cell, left + slot * RES_PITCH, bottom, TRIM_LENGTH) for slot in range(TRIM_SLOTS)]
     resistor_implants(cell, left, bottom, right, top)
 
-    # group slots, outer to inner on the left, mirrored on the right
-    chains, inner = {5: [centre]}, centre
-    for group, count in TRIM_GROUPS:
-        half = list(range(inner - count, inner))
-        chains[group] = half + [TRIM_SLOTS - 1 - slot for slot in reversed(half)]
-        inner -= count
+    chains = trim_slots()
     main = chains.pop("main")
 
     # rows over the pads and above the row
