@@ -171,4 +171,5 @@ run covers a case yet, the row says so and the part stands on the pending list.
      - Minor
      - The whole of .ci/run is timed once pinned to two cores, with the layout checks and the
        planted faults in it.
-     - README, which records that run.
+     - README, which records that run: 18 minutes 41 seconds pinned to two cores, about 37
+       CPU minutes.

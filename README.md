@@ -106,7 +106,9 @@ make setup test
 | `make layout-plot` | The layout plot doc/layout.png, from the GDS |
 
 CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending.
+`signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
+cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with an empty HOME, the whole of it
+took 18 minutes 41 seconds, about 37 CPU minutes.
 
 ## Files
 
