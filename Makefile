@@ -3,7 +3,7 @@ BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ri
 CORNER ?= tt
 SEED ?=
 
-.PHONY: setup typ corners trim test signoff plots gds layout layout-plot
+.PHONY: setup typ corners trim test signoff plots gds layout layout-plot yield
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,3 +39,7 @@ layout: gds
 
 layout-plot: gds
 	python3 doc/plot_layout.py build/layout/faltrim_core.gds doc/layout.png
+
+# Reads the gm_tap1_mismatch samples of the last run of signoff/faltrim.toml.
+yield:
+	python3 -m faltrim.trim_yield

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from faltrim.run import parse_figures
 from faltrim.session import Session, SpiceError, error_lines
 from faltrim.trim import (
     CODE_BITS,
@@ -49,11 +50,9 @@ SUPPLIES = (1.62, 1.8, 1.98)
 FIT_MARGIN = 0.15
 WORST_VSG_RESIDUAL = 2e-3
 WORST_ARRAY_RESIDUAL = 1e-3
+WORST_ARRAY_TEMPERATURE = 2e-3
 
 MODEL_SOURCE = ROOT / "models" / "faltrim.va"
-FIGURE_PATTERN = re.compile(
-    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
-)
 TEMPERATURE_PATTERN = re.compile(r"Doing analysis at TEMP = ([-+0-9.]+)")
 
 
@@ -212,9 +211,12 @@ def solve_core(resistance, side1, side2, celsius, k=K, units=M1_UNITS, offset=0.
             ekv_vsg(current / units, *side1, celsius) - ekv_vsg(current / (k * units), *side2, celsius) + offset
         )
 
-    low, high = 1e-8, 1e-3
+    # Each side's fit holds near the design's 10 uA only, and two slope factors that differ
+    # make VSG1 - VSG2 fall without bound at small currents, so the search stays within a
+    # tenth and ten times of it.
+    low, high = 1e-6, 1e-4
     if not (excess(low) < 0 < excess(high)):
-        raise ModelError("the core equation has no root between 10 nA and 1 mA")
+        raise ModelError("the core equation has no root between 1 uA and 100 uA")
     for _ in range(200):
         middle = np.sqrt(low * high)
         if excess(middle) < 0:
@@ -356,7 +358,7 @@ def run_sides(header_path, netlist_path, init_folder):
         side1_vsg = supply - np.array(session.vector("ga"))
         taps = np.array([-np.array(session.vector(f"vtap{tap}#branch")) for tap in range(1, 5)])
 
-        check_temperature(session.command(f"dc vgb {supply - 0.3} {supply - 1.1} -0.002"), celsius)
+        check_temperature(session.command(f"dc vgb {supply - 0.25} {supply - 0.95} -0.004"), celsius)
         side2_vsg = supply - np.array(session.vector("v-sweep"))
         side2_current = np.array(session.vector("vdb#branch"))
         keep = (side2_current >= start * 0.9) & (side2_current <= stop * 1.1)
@@ -429,7 +431,33 @@ def run_gm(header_path, netlist_path, init_folder, code):
 
 # PARAMETERS
 
-def fit_parameters(sides, pair, readings, supplies, supply_code, supply, gm_readings):
+def fit_leakage(main, shunts, warm):
+    """Off-state conductance of the open shunt switches per unit of switch width, at each temperature.
+
+    warm holds the readings at codes 0 and 63 at each temperature other than the fit's. At
+    code 0 every shunt is open, and what the main units' body law leaves unexplained is taken
+    as leakage through the open switches, whose widths go as 1, 2, 4, 8, 16 and 32. At 27 C
+    the array fit already holds it. Returns (leakage by temperature, worst error at code 63).
+    """
+    width = (1 << CODE_BITS) - 1
+    leakage, worst = [], 0.0
+    for celsius in TEMPERATURES:
+        if celsius == FIT_TEMPERATURE:
+            leakage.append(0.0)
+            continue
+        try:
+            low, high = warm[celsius]
+        except (KeyError, ValueError):
+            raise ModelError(f"the array has no readings at codes 0 and 63 at {celsius} C") from None
+        if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+            raise ModelError(f"an array reading at {celsius} C is not a positive number")
+        factor = body_factor(celsius)
+        leakage.append((1.0 / low - main / factor) / width)
+        worst = max(worst, abs(high * (main + sum(shunts)) / factor - 1.0))
+    return leakage, worst
+
+
+def fit_parameters(sides, pair, readings, warm, supplies, supply, gm_readings):
     """Return the model card's parameters and the worst fit residuals."""
     parameters = {"k": K, "m1": M1_UNITS, "pairunits": PAIR_UNITS, "tfit": FIT_TEMPERATURE, "vfit": supply}
     checks = {}
@@ -440,6 +468,11 @@ def fit_parameters(sides, pair, readings, supplies, supply_code, supply, gm_read
     parameters["gmain"] = main
     for bit, shunt in enumerate(shunts):
         parameters[f"gshunt{bit}"] = shunt
+    leakage, checks["array_temperature"] = fit_leakage(main, shunts, warm)
+    if checks["array_temperature"] > WORST_ARRAY_TEMPERATURE:
+        raise ModelError(f"the body law misses R at code 63 by {100 * checks['array_temperature']:.3f}%")
+    for order, value in enumerate(temperature_polynomial(leakage)):
+        parameters[f"leak_{order}"] = value
 
     laws = {name: [] for name in ("vt1", "n1", "lnis1", "vt2", "n2", "lnis2", "np", "lnisp", "slope", "tail")}
     laws.update({f"gain{tap}": [] for tap in range(1, 5)})
@@ -502,6 +535,17 @@ def compile_model(folder, source=MODEL_SOURCE):
     return target
 
 
+_loaded = set()
+
+
+def load_osdi(osdi):
+    """Load a compiled model into this process's ngspice library, once."""
+    osdi = str(Path(osdi).resolve())
+    if osdi not in _loaded:
+        Session().command(f"osdi {osdi}")
+        _loaded.add(osdi)
+
+
 def instance(name, code, supply_node, card="faltrim_fit", extra=""):
     bits = ["high" if value else "0" for value in reversed(code_bits(code))]
     pins = " ".join(f"{pin}_{name}" for pin in ("tap1", "tap2", "tap3", "tap4", "icore", "gm1", "rcore"))
@@ -520,18 +564,17 @@ def run_model(parameters, osdi, folder, supply, codes_temperature, trimmed_code)
     for name, code in zip(names, list(range(LAST_CODE + 1)) + [trimmed_code]):
         lines.append(instance(name, code, "vdd"))
         lines += [f"V{pin}_{name} {pin}_{name} 0 {TAP_VOLTAGE}" for pin in ("tap1", "tap2", "tap3", "tap4")]
-    lines += [".control", f"pre_osdi {Path(osdi).resolve()}", f"option temp={codes_temperature}", "op"]
+    lines += [".control", "set numdgt=12", f"pre_osdi {Path(osdi).resolve()}", f"option temp={codes_temperature}", "op"]
     lines += [f"let tap_{code} = -i(vtap1_code{code})" for code in range(LAST_CODE + 1)]
-    lines += [f'echo "tap_{code} = $&tap_{code}"' for code in range(LAST_CODE + 1)]
+    lines += [f"print tap_{code}" for code in range(LAST_CODE + 1)]
     for celsius in TEMPERATURES:
-        tag = f"{celsius}".replace("-", "m")
         lines += [
             f"option temp={celsius}",
             "op",
-            f"let gm_{tag} = v(gm1_trimmed)",
-            f"let trimmed_tap_{tag} = -i(vtap1_trimmed)",
-            f'echo "gm_{tag} = $&gm_{tag}"',
-            f'echo "trimmed_tap_{tag} = $&trimmed_tap_{tag}"',
+            f"let gm_{celsius} = v(gm1_trimmed)",
+            f"let trimmed_tap_{celsius} = -i(vtap1_trimmed)",
+            f"print gm_{celsius}",
+            f"print trimmed_tap_{celsius}",
         ]
     lines += [".endc", ".end"]
     deck = folder / "model.sp"
@@ -541,25 +584,28 @@ def run_model(parameters, osdi, folder, supply, codes_temperature, trimmed_code)
         process = subprocess.run(
             ["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL
         )
-    text = log.read_text(errors="replace").splitlines()
+    if process.returncode != 0:
+        raise ModelError(f"the model run failed: ngspice exited with {process.returncode}, see {log}")
+    return read_model_log(log.read_text(errors="replace").splitlines(), codes_temperature)
+
+
+def read_model_log(text, codes_temperature):
+    """Return (tap-1 currents by code, {temperature: (gm, tap-1 current)}) from the model run's log."""
     errors = error_lines(text)
-    if errors or process.returncode != 0:
-        raise ModelError("the model run failed: " + (" | ".join(errors[:3]) or f"ngspice exited with {process.returncode}"))
+    if errors:
+        raise ModelError("the model run failed: " + " | ".join(errors[:3]))
     temperatures = [float(match.group(1)) for line in text for match in [TEMPERATURE_PATTERN.search(line)] if match]
     if temperatures != [float(codes_temperature)] + [float(value) for value in TEMPERATURES]:
         raise ModelError(f"the model run's analyses ran at {temperatures}")
-    figures = {}
-    for line in text:
-        match = FIGURE_PATTERN.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = parse_figures(text)
     try:
         taps = np.array([figures[f"tap_{code}"] for code in range(LAST_CODE + 1)])
         gm = {celsius: (figures[f"gm_{celsius}"] * 1e-6, figures[f"trimmed_tap_{celsius}"]) for celsius in TEMPERATURES}
     except KeyError as error:
         raise ModelError(f"the model run printed no {error.args[0]}") from None
-    if not np.all(np.isfinite(taps)) or np.any(taps <= 0):
-        raise ModelError("the model gave a tap current that is not positive")
+    values = np.concatenate([taps, [value for pair in gm.values() for value in pair]])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ModelError("the model gave a current or a gm that is not positive")
     return taps, gm
 
 
@@ -587,6 +633,37 @@ def write_comparison(path, transistors, model, errors):
 
 # COMMAND LINE
 
+def measure_blocks(header, netlist, folder, init_folder):
+    """Run every block that the model takes its parameters from, and the transistors it is compared with."""
+    celsius, supply = header_conditions(Path(header).read_text())
+    folder = Path(folder)
+    readings = read_array(header, netlist, folder / "array", init_folder)
+    warm = {
+        celsius: read_array(header, netlist, folder / f"array_{celsius}c", init_folder, (0, LAST_CODE), celsius)
+        for celsius in TEMPERATURES
+        if celsius != FIT_TEMPERATURE
+    }
+    try:
+        result, _ = trim_die(header, netlist, folder / "trim", init_folder)
+    except DieRejected as rejection:
+        raise ModelError(f"the die was rejected by the trim: {rejection}") from None
+    sides = run_sides(header, netlist, init_folder)
+    taps, supplies = run_macro(header, netlist, init_folder, celsius, supply, result.code)
+    gm_readings = run_gm(header, netlist, init_folder, result.code)
+    pair = run_pair(header, init_folder, {key: value["drain"] for key, value in gm_readings.items()})
+    parameters, checks = fit_parameters(sides, pair, readings, warm, supplies, supply, gm_readings)
+    (folder / "faltrim_fit.model").write_text(model_card(parameters) + "\n")
+    return {
+        "celsius": celsius,
+        "supply": supply,
+        "code": result.code,
+        "taps": taps,
+        "gm": gm_readings,
+        "parameters": parameters,
+        "checks": checks,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m faltrim.model",
@@ -595,24 +672,14 @@ def main(argv=None):
     parser.parse_args(argv)
     header, netlist, folder, init_folder = signoff_setup()
     try:
-        celsius, supply = header_conditions(Path(header).read_text())
-        readings = read_array(header, netlist, folder / "array", init_folder)
-        try:
-            result, _ = trim_die(header, netlist, folder / "trim", init_folder)
-        except DieRejected as rejection:
-            raise ModelError(f"the die was rejected by the trim: {rejection}") from None
-        sides = run_sides(header, netlist, init_folder)
-        transistor_taps, supplies = run_macro(header, netlist, init_folder, celsius, supply, result.code)
-        gm_readings = run_gm(header, netlist, init_folder, result.code)
-        pair = run_pair(header, init_folder, {key: value["drain"] for key, value in gm_readings.items()})
-        parameters, checks = fit_parameters(sides, pair, readings, supplies, result.code, supply, gm_readings)
-        (folder / "faltrim_fit.model").write_text(model_card(parameters) + "\n")
+        blocks = measure_blocks(header, netlist, folder, init_folder)
+        parameters, gm_readings, transistor_taps = blocks["parameters"], blocks["gm"], blocks["taps"]
         osdi = compile_model(folder)
-        model_taps, model_gm = run_model(parameters, osdi, folder, supply, celsius, result.code)
+        model_taps, model_gm = run_model(parameters, osdi, folder, blocks["supply"], blocks["celsius"], blocks["code"])
         error, worst_code, errors = worst_error(model_taps, transistor_taps)
         write_comparison(folder / "model_vs_transistors.csv", transistor_taps, model_taps, errors)
         ends = [temperature for temperature in TEMPERATURES if temperature != FIT_TEMPERATURE]
-        gm_error, gm_index, gm_errors = worst_error(
+        gm_error, _, gm_errors = worst_error(
             [model_gm[temperature][0] for temperature in ends], [gm_readings[temperature]["gm"] for temperature in ends]
         )
     except (SpiceError, ModelError, OSError) as error:
@@ -627,12 +694,14 @@ def main(argv=None):
         print(f"gm_{temperature}c_us = {gm_readings[temperature]['gm'] * 1e6:.3f}")
         print(f"gm_model_{temperature}c_us = {model_gm[temperature][0] * 1e6:.3f}")
         print(f"itap1_err_{temperature}c_pct = {100 * (model_gm[temperature][1] / gm_readings[temperature]['tap1'] - 1):.4f}")
-    print(f"code = {result.code}")
+    print(f"code = {blocks['code']}")
     print(f"itap1_code32_ua = {transistor_taps[32] * 1e6:.4f}")
     print(f"m1_slope = {parameters['n1_0']:.4f}")
     print(f"m1_specific_na = {np.exp(parameters['lnis1_0']) * 1e9:.3f}")
-    print(f"vsg_residual_mv = {checks['vsg'] * 1e3:.4f}")
-    print(f"array_residual_pct = {checks['array'] * 100:.5f}")
+    print(f"vsg_residual_mv = {blocks['checks']['vsg'] * 1e3:.4f}")
+    print(f"array_residual_pct = {blocks['checks']['array'] * 100:.5f}")
+    print(f"array_temperature_pct = {blocks['checks']['array_temperature'] * 100:.5f}")
+    print(f"leak_85c_na = {0.11 * 63 * (parameters['leak_0'] + 58 * parameters['leak_1'] + 58 * 58 * parameters['leak_2']) * 1e9:.3f}")
     print(f"tail_ratio = {parameters['tail_0']:.5f}")
     print(f"ksupply_pct_per_v = {parameters['ksupply'] * 100:.4f}")
     return 0

@@ -160,13 +160,13 @@ def build_netlist(cells=ROOT / "cells"):
     return "\n".join(parts)
 
 
-def trim_header(header_text):
+def trim_header(header_text, temperature=TRIM_TEMPERATURE):
     """Return a header with its .temp and .param vdd lines set to the trim condition."""
     lines = header_text.splitlines()
     found = {"temp": False, "vdd": False}
     for index, line in enumerate(lines):
         if re.match(r"^\s*\.temp\b", line, re.IGNORECASE):
-            lines[index] = f".temp {TRIM_TEMPERATURE}"
+            lines[index] = f".temp {temperature}"
             found["temp"] = True
         elif re.match(r"^\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
             lines[index] = f".param vdd={TRIM_SUPPLY}"
@@ -234,11 +234,12 @@ def trim_deck(header_path, netlist_path):
 class Die:
     """One die in one ngspice session, so that its mismatch draw holds throughout."""
 
-    def __init__(self, header_path, netlist_path, folder, init_folder=None):
+    def __init__(self, header_path, netlist_path, folder, init_folder=None, temperature=TRIM_TEMPERATURE):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "trim_header.spice"
-        header.write_text(trim_header(Path(header_path).read_text()))
+        header.write_text(trim_header(Path(header_path).read_text(), temperature))
+        self.temperature = temperature
         deck = trim_deck(header.resolve(), netlist_path)
         (folder / "trim.sp").write_text("\n".join(deck) + "\n")
         self.session = Session(init_folder)
@@ -261,7 +262,7 @@ class Die:
         self.set_code(code)
         lines = self.session.operating_point()
         if not self.checked_temperature:
-            wanted = f"TEMP = {TRIM_TEMPERATURE:.6f}"
+            wanted = f"TEMP = {self.temperature:.6f}"
             if not any(wanted in line for line in lines):
                 raise SpiceError(f"op did not report {wanted}")
             self.checked_temperature = True
@@ -306,16 +307,17 @@ def trim_die(header_path, netlist_path, folder, init_folder=None, target=R_TARGE
     return result, true_resistance
 
 
-def read_array(header_path, netlist_path, folder, init_folder=None):
-    """Return the tester's readings at codes 0 to 63 of a die, all in one session."""
-    die = Die(header_path, netlist_path, folder, init_folder)
+def read_array(header_path, netlist_path, folder, init_folder=None, codes=None, temperature=TRIM_TEMPERATURE):
+    """Return the tester's readings of a die at codes (0 to 63 by default), all in one session."""
+    die = Die(header_path, netlist_path, folder, init_folder, temperature)
+    codes = list(range(LAST_CODE + 1)) if codes is None else list(codes)
     readings = {}
     try:
-        for code in range(LAST_CODE + 1):
+        for code in codes:
             readings[code] = die.resistance(code)
     finally:
         write_log(Path(folder) / "array.log", die, readings)
-    return [readings[code] for code in range(LAST_CODE + 1)]
+    return [readings[code] for code in codes]
 
 
 def standalone_setup(corner, seed, folder):

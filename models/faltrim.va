@@ -10,7 +10,7 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
     electrical core;
 
     // TRIM ARRAY
-    // Conductances at the fit temperature: the four main units, then the shunt of each bit.
+    // Conductances at tfit: the four main units, then the shunt of each bit.
     parameter real gmain = 88.96e-6;
     parameter real gshunt5 = 17.79e-6;
     parameter real gshunt4 = 8.90e-6;
@@ -22,6 +22,10 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
     parameter real tc1 = 0.514e-3;
     parameter real tc2 = 1.22e-6;
     parameter real tnom_body = 30.0;
+    // off-state conductance of the open shunt switches per unit of width, beyond that at tfit
+    parameter real leak_0 = 0.0;
+    parameter real leak_1 = 0.0;
+    parameter real leak_2 = 0.0;
 
     // CORE
     // I R = VSG1(I / m1) - VSG2(I / (k m1)), each side an EKV unit as it sits in the core.
@@ -135,11 +139,13 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
         // R(code, T)
         body = (1.0 + tc1 * (tfit - tnom_body) + tc2 * (tfit - tnom_body) * (tfit - tnom_body))
             / (1.0 + tc1 * (t - tnom_body) + tc2 * (t - tnom_body) * (t - tnom_body));
-        conductance = gmain / (1.0 + rmain)
+        conductance = body * (gmain / (1.0 + rmain)
             + b5 * gshunt5 / (1.0 + rshunt5) + b4 * gshunt4 / (1.0 + rshunt4)
             + b3 * gshunt3 / (1.0 + rshunt3) + b2 * gshunt2 / (1.0 + rshunt2)
-            + b1 * gshunt1 / (1.0 + rshunt1) + b0 * gshunt0 / (1.0 + rshunt0);
-        resistance = 1.0 / (conductance * body);
+            + b1 * gshunt1 / (1.0 + rshunt1) + b0 * gshunt0 / (1.0 + rshunt0))
+            + poly(leak_0, leak_1, leak_2, x) * (32.0 * (1.0 - b5) + 16.0 * (1.0 - b4) + 8.0 * (1.0 - b3)
+            + 4.0 * (1.0 - b2) + 2.0 * (1.0 - b1) + (1.0 - b0));
+        resistance = 1.0 / conductance;
 
         // EKV units at T
         vt1 = poly(vt1_0, vt1_1, vt1_2, x);
