@@ -10,10 +10,15 @@ M1's unit is pfet_01v8_lvt at W = 7.6 um and L = 4 um. Each OTA input pair is bu
 same W/L at L = 1 um (W = 1.9 um), the length of a pipeline stage's pair, at M1's current per
 unit, so its gm is the core's gm scaled by its current.
 
-The core is drawn. Every figure on this page comes from the run ``signoff run
-signoff/faltrim.toml``, which simulates the core extracted from its layout (capacitance only)
-with the start-up, the distribution mirror and the bias generator as schematics, unless the
-line names another run. No figure comes from the model, which is not built yet.
+The core is drawn. Each figure on this page names its source:
+
+- *Extracted* figures come from the run ``signoff run signoff/faltrim.toml``, which simulates
+  the core extracted from its layout (capacitance only) with the start-up, the distribution
+  mirror and the bias generator as schematics.
+- *Core alone* figures come from ``signoff run signoff/faltrim_core.toml``, which judges the
+  drawn core by itself.
+- *Model* figures come from the Verilog-A model, either in the model bench of the first run
+  or in the trim-yield record of ``make yield``.
 
 Ports
 -----
@@ -87,82 +92,112 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - Limit
      - Result
      - Conditions
+     - Source
    * - R after trim, error from R_target
      - within 1%
      - -0.33% to +0.27%
      - 27 C, 1.8 V, ten mismatch samples at each corner
+     - extracted
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
      - 195.0 uS to 204.1 uS
      - every corner, temperature and supply
+     - extracted
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
      - 195.9 uS to 203.5 uS
      - every corner and temperature, 1.8 V
+     - extracted
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
      - 192.2 uS to 205.5 uS
      - ten samples at each corner, 0 C and 85 C
+     - extracted
    * - Tap-1 current on a typical die
      - 40 uA within 3%
      - 40.23 uA
      - tt, 27 C, 1.8 V
+     - extracted
    * - Tap 1 to tap 2 ratio error
      - within 1.5% at 3 sigma
      - 0.57%
      - 30 samples at tt
+     - extracted
    * - Tap change from 0.55 V to 1.5 V
      - at most 1%
      - 0.020%
      - ss
+     - extracted
    * - Core current change over supply
      - at most 2%
      - 0.18% (0.24% with mismatch)
      - worst corner (ff), and ten samples at each corner at 0 C and 85 C
+     - extracted
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
      - 1.09 us
      - worst of 0 C and 85 C at every corner
+     - extracted
    * - Wake from power-down, to 1%
      - at most 20 us
      - 1.75 us
      - worst of 0 C and 85 C at every corner
+     - extracted
    * - Start-up sense current over pull-up current
      - at least 3
      - 9.43
      - every corner at 0 C and 85 C, 1.62 V and 1.98 V, ten samples
+     - extracted
    * - Current of the released kick devices
      - at most 1 nA
      - 0.028 pA
      - ff, 0 C, 1.98 V, ten samples
+     - extracted
    * - Core loop gain, largest magnitude
      - at most 0.9
      - 0.56
      - worst corner (ff)
+     - extracted
    * - Core current after a 1 uA, 50 ns kick into pgate
      - within 0.1% from 2 us on
      - 0.00001%
      - every corner
+     - extracted
    * - Own consumption, taps excluded
      - at most 180 uW
      - 82.1 uW
      - tt
+     - extracted
    * - Worst gm error of the four OTA pairs
      - at most 10%
      - 1.00% at tt, 0.54% at ss, 0.42% at ff
      - power-up from a 1 us ramp with an OTA at each tap
+     - extracted
    * - Spread of the four stages' settling time constants
      - at most 5%
      - 0.009% (2.4% with mismatch)
      - every corner, and ten samples at tt
+     - extracted
    * - Gain error of the gain-of-4 stages
      - at most 1%
      - 0.27% at tt, 0.20% at ss, 0.83% at ff (0.39% with mismatch)
      - every corner, and ten samples at tt
+     - extracted
    * - Trim array DNL
      - at most 0.5 LSB
      - 0.11 LSB
      - all 64 codes, ten samples at each corner
+     - extracted
+   * - Model tap-1 current against the transistors
+     - within 2%
+     - 0.12% at tt, 0.18% at ss, 0.09% at ff
+     - all 64 codes at 27 C, each corner's supply
+     - model against extracted
+   * - Model tap-1 pair gm against the transistors
+     - within 2%
+     - 0.29% at tt, 0.17% at ss, 0.34% at ff
+     - die trimmed at 27 C, read at 0 C and 85 C
+     - model against extracted
 
 At tt the whole bench reads vbn = 0.456 V, vcn = 0.785 V and vcp = 0.290 V, and the smallest
 VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.102 V (0.059 V at ff).
@@ -201,6 +236,78 @@ R_target is 11 240 ohm for every die. It was chosen at tt so that the tap-1 pair
 202 uS at 27 C and 1.8 V, which centres the resistor's drift between 0 C and 85 C. A typical
 die trims to code 32, a slow die with high resistance near 51, and a fast die with low
 resistance near 11.
+
+Model
+-----
+
+``models/faltrim.va`` models the macro for system simulation. OpenVAF compiles it
+(``openvaf models/faltrim.va -o faltrim.osdi``) and ngspice loads it with ``pre_osdi``. It has
+the macro's supply, trim and tap pins, and three readouts given as voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - Supply, which moves the currents by one measured coefficient
+   * - t5 .. t0
+     - Trim code, a bit set above vdd / 2
+   * - itap1 .. itap4
+     - Current sinks of 4, 2, 1 and 1 times the core current
+   * - icore
+     - Core current, in uA
+   * - gm1
+     - Tap-1 pair gm, in uS
+   * - rcore
+     - R at the code and temperature, in kOhm
+
+It reads like its equations. Every fitted parameter p is p0 + p1 (T − 27) + p2 (T − 27)²,
+through its values at 0 C, 27 C and 85 C.
+
+- R(code, T) is the four main units in parallel with the set shunts, each conductance taken
+  at 27 C and scaled by the res_high_po body's law (tc1 = 0.514e-3, tc2 = 1.22e-6 about
+  30 C). Each open shunt adds its switch's leakage, in proportion to the switch's width.
+- The core current solves I R = VSG1(I / 8) − VSG2(I / 32), with
+  VSG(i) = VT + 2 n UT ln(exp(sqrt(i / Is)) − 1) for a unit of each side and K = 4.
+- Tap k sinks m_k g_k (1 + s (I / 10 uA − 1)) I, with m_k = 4, 2, 1 and 1 and the mirror's
+  measured gains g_k and slope s, times 1 + k_V (vdd − vfit).
+- The tap-1 pair gm is 16 times the EKV gm of one pair unit,
+  (i / (n UT)) (1 − exp(−sqrt(i / Is))) / sqrt(i / Is), at i = tail I_tap1 / 32, where tail
+  is the OTA tail's measured ratio.
+
+The model bench (bench ``model`` of signoff/faltrim.toml) fits every parameter at its corner
+from block runs made in one session, on the same netlist as the rows:
+
+- the trim array's Kelvin readings at all 64 codes at 27 C, and at codes 0 and 63 at 0 C and
+  85 C,
+- both sides of the core as they sit, M1's eight units as the cascoded diode and M2's 32
+  units under their cascode, each with an ideal current, swept at 0 C, 27 C and 85 C,
+- the distribution mirror driven by the M1 side,
+- one pair unit at the VSD that the OTA's pair has, at each temperature,
+- the macro's tap-1 current at 1.62 V, 1.8 V and 1.98 V,
+- the OTA tail's ratio and the pair's gm at 0 C, 27 C and 85 C in the gm bench's circuit.
+
+It then compiles the model, runs it through its OSDI file, and prints the worst tap-1 error
+over the 64 codes at 27 C and the worst gm error at 0 C and 85 C. Each run leaves its card,
+``faltrim_fit.model``, and the code-by-code comparison in its folder. Instance parameters
+carry one die's mismatch (offset, mirror, copy, tap1 .. tap4, tail, and rmain and rshunt0 ..
+rshunt5 for the array), all zero by default.
+
+.. image:: model_agreement.png
+
+Trim yield
+----------
+
+``make yield`` runs the model over 10 000 mismatch dies at each corner, draws their spreads
+from 100-sample mismatch runs of the blocks on the schematic, trims each die by the
+production search and judges it against trim_r_error, gm_tap1, gm_tap1_temp and tap1_rated.
+The record, with the spreads it used and a check of the model's spread against the ten
+transistor samples of gm_tap1_mismatch, is doc/trim_yield.rst.
+
+YIELD_SUMMARY
+
+.. image:: trim_yield.png
 
 Drawn core
 ----------

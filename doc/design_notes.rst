@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note below is a failure that we met while building the schematic or drawing the core,
-with its cause and the fix that is now in the cells, the layout script or the benches.
+Each note below is a failure that we met while building the schematic, drawing the core or
+fitting the model, with its cause and the fix that is now in the cells, the layout script,
+the benches or the model.
 Figures come from ``signoff sim`` runs of the schematic at the corner named, unless a note
 says otherwise.
 
@@ -193,6 +194,61 @@ Kelvin reading low at ff and 85 C
    the 10 uA forced current. Production trims only at 27 C and 1.8 V, so the row kelvin_r32
    is judged there, where the reading is within 0.011% at every corner. The leakage stays in
    every normal-mode row at 85 C, which the extracted run meets.
+
+Model
+-----
+
+These figures come from the model bench's own block runs on the schematic (scratch runs of
+``faltrim.model``'s functions at each corner, with ``.temp 27``), unless a note names the
+extracted run.
+
+One EKV description of M1 left the core current 1.7% high
+   The first model fitted one M1 unit swept at VSD = 0.3 V and solved
+   I R = VSG(I/8) − VSG(I/32). At tt it read the core current 1.6% to 1.9% above the
+   transistors over the 64 codes. In the core M2 sits 0.10 V to 0.12 V below M1 in VSD
+   (0.17 V against 0.27 V at code 0), and at L = 4 um the unit's VSG moves by 10 mV to
+   25 mV per volt of VSD near those levels. The model now fits an EKV description to each
+   side as it sits in the core, M1's eight units as the cascoded diode and M2's 32 units
+   under their cascode, with the design's K between them.
+
+The M2 side's cascode drained into its own diode
+   The first replica of M2's side was a cascoded diode like M1's, so its cascode saw 0.33 V
+   of VSD against 0.6 V to 0.7 V in the core, where it drains into ncas. Even read as a
+   table, that replica left the core current 0.3% low at code 0. The M2 side's cascode now
+   drains into 1.0 V, the middle of ncas's 0.87 V to 1.13 V, with the gate set against the
+   bias resistor's drop by a copy of the side's own current. The table then reads within
+   0.09%.
+
+Side fits over the whole sweep
+   Fitted over the 4 uA to 24 uA of the sweep, the side EKV descriptions missed VSG by up to
+   0.58 mV and left the core current −0.30% to +0.19% off at tt. The fits now keep the
+   readings within 15% of the core's currents at codes 0 and 63 at each temperature, and
+   miss by 0.06 mV or less.
+
+Mirror gain slope at ss
+   The distribution mirror's gain falls off at the top of the sweep at ss and 1.62 V. A
+   slope fitted over the whole sweep put the model's tap current 4.2% high at code 0 at ss.
+   The slope is now fitted over the same current range as the side fits.
+
+Pair unit at the wrong drain voltage
+   The pair unit swept at VSD = 0.4 V gave a gm/ID 0.9% to 1.2% above the OTA's own pair,
+   which sits at 0.34 V at tt, and the model's gm read 1.16% high at 0 C. The bench now reads
+   the pair's VSD in the OTA at each temperature and sweeps the unit there. The gm then
+   agrees within 0.37% at every corner and temperature.
+
+Open shunt switches leak at ff and 85 C
+   With the body's temperature law alone, the model's R at 85 C at ff read 0.66% high at
+   code 0 and 0.02% at code 63, and ``signoff sim signoff/faltrim.toml model --corner ff``
+   (core extracted) read the model's gm at 85 C 1.0% low. The open
+   shunt switches leak in parallel with R, in proportion to their width. The bench now reads
+   codes 0 and 63 in test mode at 0 C and 85 C as well, takes what the body law leaves at
+   code 0 as leakage per unit of switch width, and the model adds it for every open shunt.
+   The tap current then agrees within 0.1% at every corner and temperature.
+
+The core solve found no root
+   Each side's fit holds near 10 uA only. With different slope factors on the two sides,
+   VSG1 − VSG2 falls without bound at small currents, and the bisection between 10 nA and
+   1 mA found no change of sign at ff. The search now stays between 1 uA and 100 uA.
 
 Trim procedure and runner
 -------------------------

@@ -5,7 +5,7 @@ The cases R1 to R11 were found before any circuit existed, by reading the specif
 the plan and working concrete cases through them by hand. A second reading of the plan, with
 no simulation, added S1 and S2, and P1 came from our own benches. R12 to R15 and R21 came from
 a review of the first whole schematic, which simulated single benches and its own probe decks.
-R19 and R20 came from a review of the plan for the drawn core.
+R16 to R20 came from a review of the plan for the drawn core and for the model.
 Each case below is one that held for the design as it stood. The table keeps its failing case,
 its severity, the fix that the design carries and the test or run that covers it now. Where no
 run covers a case yet, the row says so and the part stands on the pending list.
@@ -32,8 +32,8 @@ run covers a case yet, the row says so and the part stands on the pending list.
      - Fatal
      - The kick pulls pgate down and lifts ncas together, release is sensed from a copy of
        the M2 branch, and en = 0 drives every core gate to a defined level.
-     - startup_zero (wake bench) and startup_time. The planted fault of a kick that leaves
-       the cascodes shut is not built yet and stands on the pending list.
+     - startup_zero (wake bench) and startup_time, and the planted fault whose kick holds
+       the cascode gates shut, which fails startup_zero.
    * - R3
      - A vcp generator hung from vdd puts the tap-1 pair in triode at ff, 85 C and 1.98 V,
        and gm falls by about half.
@@ -76,7 +76,7 @@ run covers a case yet, the row says so and the part stands on the pending list.
      - Serious
      - M1 and M2 are sized for about 0.7 mV sigma of offset, and the budget carries a 3
        sigma mismatch line.
-     - The project row gm_tap1_mismatch. The model's yield run is not built yet.
+     - The project row gm_tap1_mismatch, and the trim-yield record (``make yield``).
    * - R9
      - The resistor drift was budgeted about 30 C while the trim is at 27 C.
      - Minor
@@ -155,6 +155,34 @@ run covers a case yet, the row says so and the part stands on the pending list.
        its project rows stage_tau_match and stage_gain_error at every corner, and
        stage_tau_match_samples and stage_gain_error_samples with ten samples at tt, with
        the gm rows on the new pair.
+   * - R16
+     - A missing M2 unit written only in the schematic either leaves the drawn 32 units in
+       every simulation or breaks LVS, and one unit of 32 moves the tap current by only
+       about 2.8%, which a model error of 0.8% would hide.
+     - Fatal
+     - The planted slip drops a group of four M2 units from both the schematic and the
+       layout script, and its build remakes the GDS, so LVS matches and the extracted core
+       carries K = 3.5. The clean model is held to about 0.1% at 27 C.
+     - The planted fault missing_m2_unit, which must fail model_agreement, and
+       model_agreement itself at tt, ss and ff.
+   * - R17
+     - The model's temperature laws were neither fitted nor checked, though the kit's
+       mobility exponent for pfet_01v8_lvt at L = 4 um is near −0.13, and the model took the
+       pair current to be the tap current.
+     - Serious
+     - The model bench sweeps both core sides, the distribution mirror and a pair unit at
+       0 C, 27 C and 85 C, reads the OTA tail's ratio at each, and compares the model's
+       tap-1 gm with the transistors' at 0 C and 85 C.
+     - The project row model_gm_temperature (within 2% at every corner).
+   * - R18
+     - The CI mismatch rows print only lumped figures, and ten samples leave sigma uncertain
+       by a factor of up to 1.8, so no run gave the spreads that a yield figure needs.
+     - Serious
+     - ``make yield`` runs its own 100-sample mismatch runs of each block on the schematic
+       (``python3 -m faltrim.spreads``) and checks the ten transistor samples of
+       gm_tap1_mismatch against the model's spread.
+     - The committed trim-yield record, doc/trim_yield.rst, and its generator
+       ``python3 -m faltrim.trim_yield``.
    * - R19
      - In rows of M2, M1, M2, M1, M2 whose wells sit at different potentials, every M1 unit
        would face a well gap with no poly beside it, and only eight of the 32 M2 units would.

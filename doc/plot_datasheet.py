@@ -42,7 +42,7 @@ def gm_over_temperature(values, output):
     for level, style in ((180, "-"), (220, "-"), (188, ":"), (212, ":")):
         axes.axhline(level, color="grey", linestyle=style, linewidth=0.8)
     finish(figure, axes, ("Temperature (C)", "Tap-1 pair gm (uS)"),
-           "gm after the 27 C trim, 1.8 V, schematic", "lower left", output)
+           "gm after the 27 C trim, 1.8 V, core extracted", "lower left", output)
 
 
 def wake_current(folder, output):
@@ -54,7 +54,7 @@ def wake_current(folder, output):
         axes.plot((data[:, 0] - 5e-6) * 1e6, data[:, 1] * 1e6, color=COLOURS[corner], label=corner)
     axes.set_xlim(-1, 10)
     finish(figure, axes, ("Time after en rises (us)", "Core current (uA)"),
-           "Wake from power-down at 0 C, schematic", "lower right", output)
+           "Wake from power-down at 0 C, core extracted", "lower right", output)
 
 
 def printed_figure(log, name):
@@ -76,7 +76,22 @@ def stage_settling(folder, output):
         axes.plot((data[window, 0] - start) * 1e9, data[window, 2 * stage] * 1e3, style,
                   label=f"stage {stage}")
     finish(figure, axes, ("Time after the amplify phase starts (ns)", "Differential output (mV)"),
-           "Gain-of-4 stages at tt, 20 mV step, schematic", "lower right", output)
+           "Gain-of-4 stages at tt, 20 mV step, core extracted", "lower right", output)
+
+
+def model_agreement(folder, output):
+    """Plot the model's tap-1 current error against the transistors over the codes at 27 C."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        data = np.loadtxt(Path(folder) / f"{corner}_temp_27" / "model_vs_transistors.csv", delimiter=",", skiprows=1)
+        if data.shape != (64, 4):
+            raise SystemExit(f"{folder}: the {corner} comparison does not hold 64 codes")
+        axes.plot(data[:, 0], data[:, 3], ".-", color=COLOURS[corner], label=corner)
+    for level in (-2.0, 2.0):
+        axes.axhline(level, color="grey", linewidth=0.8)
+    axes.set_ylim(-2.5, 2.5)
+    finish(figure, axes, ("Code", "Tap-1 current, model over transistors (%)"),
+           "Verilog-A model at 27 C, against the core extracted", "lower right", output)
 
 
 def main():
@@ -88,6 +103,7 @@ def main():
     gm_over_temperature(run / "spec" / "values.csv", Path(arguments.out) / "gm_tap1_temperature.png")
     wake_current(run / "spec" / "wake", Path(arguments.out) / "wake_current.png")
     stage_settling(run / "spec" / "stage" / "tt", Path(arguments.out) / "stage_settling.png")
+    model_agreement(run / "spec" / "model", Path(arguments.out) / "model_agreement.png")
 
 
 if __name__ == "__main__":

@@ -29,8 +29,9 @@ capacitors scale down the pipe.
 The core (faltrim_core with its trim array) is drawn. Every figure below comes from the run
 `signoff run signoff/faltrim.toml` (`make signoff`), which simulates the core extracted from
 its layout (capacitance only) and the start-up, the distribution mirror and the bias
-generator as schematics. The model is not built yet, so no figure comes from the model. The
-datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions of each.
+generator as schematics. The two model rows compare the Verilog-A model, fitted in the same
+run, with those transistors. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+the conditions of each.
 
 | Row | Limit | Result (core extracted) |
 |---|---|---|
@@ -46,7 +47,7 @@ datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions of each.
 | own_power | at most 180 uW | 82.1 uW |
 | function_typ | at most 10% | 1.00% |
 | function_corners | at most 10% | 1.00% |
-| model_agreement | at most 2% | not built yet |
+| model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the core extracted) |
 
 The project adds rows of its own, all met in the same run:
 
@@ -62,6 +63,7 @@ The project adds rows of its own, all met in the same run:
 | mode_isolation | at most 1% | 0.001% |
 | core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
 | trim_dnl | at most 0.5 LSB | 0.11 LSB |
+| model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.34% (model against the core extracted) |
 
 The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose run
 `signoff run signoff/faltrim_core.toml` ends in SIGNOFF PASS. It has no DRC error in the
@@ -77,9 +79,9 @@ signoff/faltrim.toml takes about 42 CPU minutes, 5 minutes 45 seconds on eight c
 
 ## Getting started
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest,
-matplotlib and the klayout module, KLayout, Magic and Netgen, GNU make, and `signoff`, the
-sign-off command installed on the design machines.
+The project needs ngspice 45, OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy, pytest, matplotlib and the klayout module, KLayout, Magic and Netgen, GNU make, and
+`signoff`, the sign-off command installed on the design machines.
 `signoff run` judges every row of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 [signoff/pending](signoff/pending), each with its reason.
@@ -104,6 +106,7 @@ make setup test
 | `make gds` | Writes the core's GDS, build/layout/faltrim_core.gds, from layout/faltrim_core.py |
 | `make layout` | The GDS, then `signoff run` on the drawn core and on the whole macro with the core extracted |
 | `make layout-plot` | The layout plot doc/layout.png, from the GDS |
+| `make yield` | The trim-yield record doc/trim_yield.rst and its histogram, from the model over 10 000 dies a corner |
 
 CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
@@ -116,7 +119,8 @@ took 18 minutes 41 seconds, about 37 CPU minutes.
 |---|---|
 | cells/ | One subcircuit a block: faltrim_core (with faltrim_trim), faltrim_startup, faltrim_mirror, faltrim_biasgen, and the top cell faltrim |
 | benches/ | Plain ngspice decks, one a bench, the OTA load and the shared pin fixture |
-| faltrim/ | The trim procedure, the bench runner and the measurements (Python) |
+| faltrim/ | The trim procedure, the bench runner, the measurements, the model bench and the trim-yield run (Python) |
+| models/ | The Verilog-A model of the macro, faltrim.va |
 | layout/ | The klayout.db script that draws the core |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, with the trim tables in tests/cases/ and the planted faults in tests/faults/ |
