@@ -292,3 +292,9 @@ def test_missing_openvaf_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model.shutil, "which", lambda name: None)
     with pytest.raises(ModelError):
         model.compile_model(tmp_path)
+
+
+@needs_ngspice
+def test_missing_osdi_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.run_model(known_parameters(), tmp_path / "absent.osdi", tmp_path, 1.8, 27, 32)

@@ -77,6 +77,23 @@ R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It put
 pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. The run of
 signoff/faltrim.toml takes about 42 CPU minutes, 5 minutes 45 seconds on eight cores.
 
+## Model and trim yield
+
+models/faltrim.va is a Verilog-A model of the macro, compiled by OpenVAF, that gives the core
+current, the four tap currents and the tap-1 pair gm against code, temperature and supply.
+The model bench of signoff/faltrim.toml fits it at each corner from block runs on the same
+netlist, runs it in ngspice through its OSDI file, and compares it with the transistors
+(rows model_agreement and model_gm_temperature above). `make yield` runs it over 10 000
+mismatch dies at each corner and writes the trim-yield record,
+[doc/trim_yield.rst](doc/trim_yield.rst), which is not part of CI. YIELD_README
+
+## What does not apply
+
+faltrim has no logic. It has no RTL, no register and no standard cell, so the
+specification's self-checking logic bench, its reset test in Icarus and its OpenROAD flow do
+not apply, and neither does a planted fault in logic. `signoff run` marks the logic, liberty,
+arcs and reference checks not applicable for the same reason.
+
 ## Getting started
 
 The project needs ngspice 45, OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with
