@@ -14,6 +14,9 @@ from faltrim.trim import (
     LAST_CODE,
     ROOT,
     DieRejected,
+    bias_pin_lines,
+    code_lines,
+    macro_lines,
     netlist_includes,
     read_array,
     signoff_setup,
@@ -293,29 +296,11 @@ def pair_deck(header_path):
 
 def macro_deck(header_path, netlist_path, supply):
     """The macro in normal mode with its taps held at TAP_VOLTAGE and the tester away."""
-    lines = [
-        "faltrim macro at its taps",
-        f".include {header_path}",
-        *netlist_includes(netlist_path),
-        "Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 "
-        "itap4 vbn vcn vcp faltrim",
-        f"Vdd vdd 0 {supply}",
-        f"Ven enin 0 {supply}",
-        "Ren enin en 1k",
-        "Rtmode tmode 0 1G",
-    ]
-    for bit in reversed(range(CODE_BITS)):
-        lines += [f"Vt{bit} t{bit}in 0 0", f"Rt{bit} t{bit}in t{bit} 1k"]
-    lines += [
-        "Rtforce tforce 0 1G",
-        "Rtsense_p tsense_p 0 1G",
-        "Rtsense_n tsense_n 0 1G",
-        "Vcmi vcmiin 0 0.6",
-        "Rcmi vcmiin vcmi 10k",
-    ]
-    lines += [f"Vtap{tap} itap{tap} 0 {TAP_VOLTAGE}" for tap in range(1, 5)]
-    lines += ["Rvbn vbn 0 1G", "Rvcn vcn 0 1G", "Rvcp vcp 0 1G", ".end"]
-    return lines
+    lines = macro_lines("faltrim macro at its taps", header_path, netlist_path, supply)
+    lines += ["* MODE", f"Ven enin 0 {supply}", "Ren enin en 1k", "Rtmode tmode 0 1G"]
+    lines += code_lines()
+    lines += ["* TESTER AWAY", "Rtforce tforce 0 1G", "Rtsense_p tsense_p 0 1G", "Rtsense_n tsense_n 0 1G"]
+    return lines + bias_pin_lines(TAP_VOLTAGE) + [".end"]
 
 
 def gm_deck(header_path, netlist_path, code, bench=ROOT / "benches" / "gm.sp"):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from faltrim.model import BIAS_RESISTOR, CASCODE, TAP_UNITS, UNIT
 from faltrim.session import Session, SpiceError
 from faltrim.trim import CORNERS, INIT_LINES, ROOT, kit_header
 
@@ -21,15 +22,11 @@ QUANTITIES = (
     "tail_pct",
     "unit_r_pct",
 )
-TAP_UNITS = (4, 2, 1, 1)
 SEED = 1
 
 # UNITS AS DRAWN
-M1_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78"
-M1_CASCODE = "sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58"
 M3_UNIT = "sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58"
 TAIL_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.6 ps=120.6"
-RBP = "sky130_fd_pr__res_high_po w=0.69 l=51.96"
 TRIM_UNIT = "sky130_fd_pr__res_high_po w=0.69 l=118.21"
 MIRROR_CELL = ROOT / "cells" / "faltrim_mirror.spice"
 
@@ -57,9 +54,9 @@ def sample_lines(sample, corner):
 
     # core offset
     lines.append(f"Ioffset1_{sample} m1_{sample} 0 {CORE_CURRENT}")
-    lines += [f"XM1_{sample}_{unit} m1_{sample} m1_{sample} vdd vdd {M1_UNIT}" for unit in range(8)]
+    lines += [f"XM1_{sample}_{unit} m1_{sample} m1_{sample} vdd vdd {UNIT}" for unit in range(8)]
     lines.append(f"Ioffset2_{sample} m2_{sample} 0 {CORE_CURRENT}")
-    lines += [f"XM2_{sample}_{unit} m2_{sample} m2_{sample} vdd vdd {M1_UNIT}" for unit in range(32)]
+    lines += [f"XM2_{sample}_{unit} m2_{sample} m2_{sample} vdd vdd {UNIT}" for unit in range(32)]
 
     # core mirror
     lines.append(f"Im3_{sample} vdd m3_{sample} {CORE_CURRENT}")
@@ -68,9 +65,9 @@ def sample_lines(sample, corner):
     lines += [f"XM4_{sample}_{unit} m4_{sample} m3_{sample} 0 0 {M3_UNIT}" for unit in range(4)]
 
     # replica of the core's diode side
-    lines += [f"XMr_{sample}_{unit} replica_{sample} pgate_{sample} vdd vdd {M1_UNIT}" for unit in range(8)]
-    lines.append(f"XMrc_{sample} pgate_{sample} pcas_{sample} replica_{sample} replica_{sample} {M1_CASCODE}")
-    lines.append(f"XRbp_{sample} pgate_{sample} pcas_{sample} 0 {RBP}")
+    lines += [f"XMr_{sample}_{unit} replica_{sample} pgate_{sample} vdd vdd {UNIT}" for unit in range(8)]
+    lines.append(f"XMrc_{sample} pgate_{sample} pcas_{sample} replica_{sample} replica_{sample} {CASCODE}")
+    lines.append(f"XRbp_{sample} pgate_{sample} pcas_{sample} 0 {BIAS_RESISTOR}")
     lines.append(f"Ireplica_{sample} pcas_{sample} 0 {CORE_CURRENT}")
 
     # distribution mirror

@@ -189,24 +189,44 @@ def netlist_includes(netlist_path, top=ROOT / "cells" / "faltrim.spice"):
     return lines
 
 
-def trim_deck(header_path, netlist_path):
-    """Return the lines of the test-mode deck around the macro."""
-    lines = [
-        "faltrim production trim",
+def macro_lines(title, header_path, netlist_path, supply):
+    """Return the head of a deck around the macro: title, header, cells, the macro and its supply."""
+    return [
+        title,
         f".include {header_path}",
         *netlist_includes(netlist_path),
         "Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 "
         "itap4 vbn vcn vcp faltrim",
-        f"Vdd vdd 0 {TRIM_SUPPLY}",
+        f"Vdd vdd 0 {supply}",
+    ]
+
+
+def code_lines():
+    """Return a source and a 1 kOhm resistor for each code pin, every bit at 0."""
+    lines = ["* CODE"]
+    for bit in reversed(range(CODE_BITS)):
+        lines += [f"Vt{bit} t{bit}in 0 0", f"Rt{bit} t{bit}in t{bit} 1k"]
+    return lines
+
+
+def bias_pin_lines(tap_voltage=1.0):
+    """Return the OTA common mode, the taps held at tap_voltage and the open gate outputs."""
+    lines = ["* BIAS PINS", "Vcmi vcmiin 0 0.6", "Rcmi vcmiin vcmi 10k"]
+    lines += [f"Vtap{tap} itap{tap} 0 {tap_voltage}" for tap in range(1, 5)]
+    return lines + ["Rvbn vbn 0 1G", "Rvcn vcn 0 1G", "Rvcp vcp 0 1G"]
+
+
+def trim_deck(header_path, netlist_path):
+    """Return the lines of the test-mode deck around the macro."""
+    lines = macro_lines("faltrim production trim", header_path, netlist_path, TRIM_SUPPLY)
+    lines += [
         "* MODE",
         "Ven enin 0 0",
         "Ren enin en 1k",
         f"Vtmode tmodein 0 {TRIM_SUPPLY}",
         "Rtmode tmodein tmode 1k",
-        "* CODE",
     ]
-    for bit in reversed(range(CODE_BITS)):
-        lines += [f"Vt{bit} t{bit}in 0 0", f"Rt{bit} t{bit}in t{bit} 1k"]
+    lines += code_lines()
     lines += [
         "* TESTER",
         f"Itest tforce 0 {TEST_CURRENT}",
@@ -214,19 +234,8 @@ def trim_deck(header_path, netlist_path):
         "Ctsense_p tsense_p 0 50p",
         "Ctsense_n tsense_n 0 50p",
         "Rmeter tsense_p tsense_n 1G",
-        "* BIAS PINS",
-        "Vcmi vcmiin 0 0.6",
-        "Rcmi vcmiin vcmi 10k",
-        "Vtap1 itap1 0 1.0",
-        "Vtap2 itap2 0 1.0",
-        "Vtap3 itap3 0 1.0",
-        "Vtap4 itap4 0 1.0",
-        "Rvbn vbn 0 1G",
-        "Rvcn vcn 0 1G",
-        "Rvcp vcp 0 1G",
-        ".end",
     ]
-    return lines
+    return lines + bias_pin_lines() + [".end"]
 
 
 # DIE SESSION

@@ -30,6 +30,9 @@ CORNER_ORDER = ("tt", "ss", "ff")
 MAIN_UNITS = 4
 LIMITS = (ROOT / "signoff" / "faltrim.limits.toml", ROOT / "signoff" / "faltrim.toml")
 ROWS = ("trim_r_error", "gm_tap1", "gm_tap1_temp", "tap1_rated")
+# The specification's binding rows. gm_tap1_temp is a stretch row, and tap1_rated rates a
+# typical die, so both are counted but set no die's verdict.
+GATING_ROWS = ("trim_r_error", "gm_tap1")
 TRANSISTOR_ROW = "gm_tap1_mismatch"
 TRANSISTOR_SAMPLES = 10
 # 95% interval of a sigma taken from ten samples, over the true sigma (chi-square with 9 degrees)
@@ -208,13 +211,8 @@ def judge(results, rows, corner):
 def read_transistor_samples(path, row=TRANSISTOR_ROW):
     """Return {(corner, temperature): [gm in uS]} of a sign-off run's values.csv for a mismatch row."""
     samples = {}
-    with open(path, newline="") as table:
-        for record in csv.DictReader(table):
-            if record.get("row") != row:
-                continue
-            words = dict(word.split("=", 1) for word in record["where"].split() if "=" in word)
-            corner = record["where"].split()[0]
-            samples.setdefault((corner, float(words["temp"])), []).append(float(record["value"]))
+    for (corner, celsius, _), value in read_conditions(path, row):
+        samples.setdefault((corner, celsius), []).append(value)
     return samples
 
 
@@ -302,13 +300,15 @@ def corner_summary(run, rows):
     verdict = judge(run["results"], rows, run["corner"])
     trimmed = len(run["results"].get("die", []))
     failures = {name: int(trimmed - np.count_nonzero(passed)) for name, passed in verdict.items()}
-    gating = [name for name in verdict if not rows[name].get("stretch")]
-    good = np.all([verdict[name] for name in gating], axis=0) if trimmed else np.array([], bool)
+    good = np.all([verdict[name] for name in GATING_ROWS], axis=0) if trimmed else np.array([], bool)
+    gm = np.array([run["results"][("gm", t, v)] for t in TEMPERATURES for v in SUPPLIES]) * 1e6
     return {
         "trimmed": trimmed,
         "rejected": len(run["rejected"]),
         "failures": failures,
         "good": int(np.count_nonzero(good)),
+        "gm_low": float(gm.min()) if trimmed else float("nan"),
+        "gm_high": float(gm.max()) if trimmed else float("nan"),
     }
 
 
@@ -332,8 +332,7 @@ def transistor_checks(runs, values_path):
             model_gm = run["results"][("gm", celsius, supply)] * 1e6
             model_nominal = float(run["nominal"][("gm", celsius, supply)][0] * 1e6)
             checks[key] = check_transistors(model_gm, model_nominal, transistor, reference[0])
-            checks[key]["model_nominal"] = model_nominal
-            checks[key]["transistor_nominal"] = reference[0]
+            checks[key]["samples"] = list(transistor)
     return checks
 
 
@@ -376,26 +375,33 @@ def write_record(path, runs, rows, checks, count, seed, values_path):
         "  schematic, at the corner's process and supply.",
         f"- The spreads come from ``python3 -m faltrim.spreads --samples {SPREAD_SAMPLES} --seed {SEED}`` at each",
         "  corner, 100 mismatch samples of each block on the schematic.",
-        f"- {count} dies a corner draw from normal laws with those means and sigmas (NumPy seed {seed}),",
+        f"- {count} dies at each corner draw from normal laws with those means and sigmas (NumPy seed {seed}),",
         "  each unit of the trim array on its own. Each die is trimmed at 27 C and 1.8 V by the",
         "  production search reading the model's R, then judged at 0, 27 and 85 C and 1.62, 1.8 and",
         "  1.98 V.",
-        f"- The transistor samples are the {TRANSISTOR_ROW} row of ``{values_path}``.",
+        f"- The transistor samples are the {TRANSISTOR_ROW} row of the last run of",
+        "  ``signoff run signoff/faltrim.toml`` (core extracted, the other blocks as schematics),",
+        f"  read from ``{values_path}``.",
         "",
         "Dies and failures",
         "-----------------",
         "",
-        "A die fails a row if any of its conditions falls outside the row's limits. The stretch row",
-        "gm_tap1_temp is counted but gates nothing. tap1_rated is judged at tt only, as the row states.",
+        "A die fails a row if any of its conditions falls outside the row's limits. A good die",
+        "meets the specification's trim_r_error and gm_tap1 and is not rejected at trim. The",
+        "stretch row gm_tap1_temp and the project's tap1_rated, which rates a typical die, are",
+        "counted but set no die's verdict. tap1_rated is judged at tt only, as the row states. The",
+        "gm range runs over every die and condition.",
         "",
     ]
-    header = ["Corner", "Dies", "Rejected at trim"] + [f"Fail {name}" for name in names] + ["Good", "Yield"]
+    header = ["Corner", "Dies", "Rejected at trim"] + [f"Fail {name}" for name in names]
+    header += ["Good", "Yield", "gm range uS"]
     body = []
     for run in runs:
         summary = summaries[run["corner"]]
         cells = [run["corner"], str(run["count"]), str(summary["rejected"])]
         cells += [str(summary["failures"][name]) if name in summary["failures"] else "n/a" for name in names]
         cells += [str(summary["good"]), f"{100.0 * summary['good'] / run['count']:.2f}%"]
+        cells.append(f"{summary['gm_low']:.1f} to {summary['gm_high']:.1f}")
         body.append(cells)
     lines += table(header, body) + ["", "Spreads used", "------------", "", "Mean and sigma of the 100 samples at each corner.", ""]
     header = ["Quantity"] + [f"{run['corner']} mean" for run in runs] + [f"{run['corner']} sigma" for run in runs]
@@ -445,10 +451,13 @@ def plot(path, runs, rows, checks):
         for celsius, colour in ((0, "tab:blue"), (85, "tab:red")):
             gm = run["results"][("gm", celsius, supply)] * 1e6
             axis.hist(gm, bins=np.linspace(low - 5, high + 5, 61), color=colour, alpha=0.6, label=f"{celsius} C")
+            # the ten transistor samples, as ticks under the histogram
+            samples = checks[(run["corner"], float(celsius))]["samples"]
+            axis.plot(samples, np.full(len(samples), -60.0), "|", color=colour, markersize=8)
         for limit in (low, high):
             axis.axvline(limit, color="black", linewidth=0.8)
         axis.set_title(f"{run['corner']}, {supply} V", fontsize=9)
-        axis.set_xlabel("tap-1 gm (uS)", fontsize=8)
+        axis.set_xlabel("tap-1 gm (uS), ticks: transistor samples", fontsize=8)
         axis.tick_params(labelsize=7)
     np.atleast_1d(axes)[0].set_ylabel("dies", fontsize=8)
     np.atleast_1d(axes)[0].legend(fontsize=7)

@@ -4,14 +4,14 @@ import numpy as np
 import pytest
 
 from faltrim.spreads import (
-    M1_CASCODE,
-    M1_UNIT,
+    BIAS_RESISTOR,
+    CASCODE,
     M3_UNIT,
     MIRROR_CELL,
     QUANTITIES,
-    RBP,
     TAIL_UNIT,
     TRIM_UNIT,
+    UNIT,
     SpreadError,
     against_nominal,
     check_values,
@@ -131,7 +131,7 @@ def test_nominal_copies_must_agree():
 def test_units_are_those_of_the_cells():
     cells = ROOT / "cells"
     core = (cells / "faltrim_core.spice").read_text()
-    for unit in (M1_UNIT, M1_CASCODE, M3_UNIT, RBP):
+    for unit in (UNIT, CASCODE, M3_UNIT, BIAS_RESISTOR):
         assert unit in core
     assert TRIM_UNIT in (cells / "faltrim_trim.spice").read_text()
     assert TAIL_UNIT in (ROOT / "benches" / "ota_telescopic.spice").read_text()
@@ -145,7 +145,7 @@ def test_sample_has_every_unit_apart():
     devices = [line for line in lines if line.startswith("XM")]
     assert all(" m=" not in line and " mult=" not in line for line in devices)
     assert all(all(f" {name}=" in line for name in ("ad", "as", "pd", "ps")) for line in devices)
-    assert sum(M1_UNIT in line for line in devices) == 8 + 32 + 8
+    assert sum(UNIT in line for line in devices) == 8 + 32 + 8
     assert sum(M3_UNIT in line for line in devices) == 8
     assert sum(TAIL_UNIT in line for line in devices) == 8
     names = [line.split()[0].lower() for line in lines if line[0].isalpha()]
