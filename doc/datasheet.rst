@@ -305,7 +305,32 @@ production search and judges it against trim_r_error, gm_tap1, gm_tap1_temp and 
 The record, with the spreads it used and a check of the model's spread against the ten
 transistor samples of gm_tap1_mismatch, is doc/trim_yield.rst.
 
-YIELD_SUMMARY
+Every one of the 30 000 dies trims, and every one meets trim_r_error and gm_tap1 at every
+temperature and supply. The model's tap-1 gm spans 188.1 uS to 209.4 uS over all dies and
+conditions, and the stretch range of 188 uS to 212 uS holds as well. At tt 314 dies (3.1%)
+carry a tap-1 current outside 40 uA ± 3% at 27 C and 1.8 V, which tap1_rated states for a
+typical die only. The model's gm spread agrees with the ten transistor samples of
+gm_tap1_mismatch at each corner at 0 C and 85 C by the record's check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dies
+     - Good
+     - Tap-1 gm over dies and conditions
+   * - tt
+     - 10 000
+     - 10 000
+     - 190.6 uS to 209.4 uS
+   * - ss
+     - 10 000
+     - 10 000
+     - 188.1 uS to 208.6 uS
+   * - ff
+     - 10 000
+     - 10 000
+     - 191.2 uS to 208.8 uS
 
 .. image:: trim_yield.png
 

@@ -70,8 +70,10 @@ The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose 
 kit's KLayout deck or in Magic's full rules, its LVS matches cells/faltrim_core.spice, and
 its one row, kelvin_r32, reads the core's resistance at code 32 through the Kelvin pins
 within 0.011% of a reference unit of the array's size at every corner (limit ±0.25%). LVS
-gives the core's area as 33 976 um² (190 um by 179 um). The planted LVS fault in the core
-and the planted start-up fault are both caught.
+gives the core's area as 33 976 um² (190 um by 179 um). All three planted faults are
+caught: a drain strap on the wrong bus in the core fails LVS, a kick that holds the cascode
+gates shut fails startup_zero, and a group of four M2 units left out of both the schematic
+and the layout script (LVS still matches) fails model_agreement at 12.6% to 12.9%.
 
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
 pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. The run of
@@ -85,7 +87,9 @@ The model bench of signoff/faltrim.toml fits it at each corner from block runs o
 netlist, runs it in ngspice through its OSDI file, and compares it with the transistors
 (rows model_agreement and model_gm_temperature above). `make yield` runs it over 10 000
 mismatch dies at each corner and writes the trim-yield record,
-[doc/trim_yield.rst](doc/trim_yield.rst), which is not part of CI. YIELD_README
+[doc/trim_yield.rst](doc/trim_yield.rst), which is not part of CI. In that record every one of the 30 000 dies trims and
+meets trim_r_error and gm_tap1 at every temperature and supply, with the model's tap-1 gm
+between 188.1 and 209.4 uS.
 
 ## What does not apply
 
