@@ -288,11 +288,14 @@ from block runs made in one session, on the same netlist as the rows:
 - the macro's tap-1 current at 1.62 V, 1.8 V and 1.98 V,
 - the OTA tail's ratio and the pair's gm at 0 C, 27 C and 85 C in the gm bench's circuit.
 
-It then compiles the model, runs it through its OSDI file, and prints the worst tap-1 error
+The bench then compiles the model, runs it through its OSDI file, and prints the worst tap-1 error
 over the 64 codes at 27 C and the worst gm error at 0 C and 85 C. Each run leaves its card,
 ``faltrim_fit.model``, and the code-by-code comparison in its folder. Instance parameters
 carry one die's mismatch (offset, mirror, copy, tap1 .. tap4, tail, and rmain and rshunt0 ..
 rshunt5 for the array), all zero by default.
+
+The model is static. Its taps are ideal current sinks with no compliance limit, and it has no
+enable, test mode, start-up or settling.
 
 .. image:: model_agreement.png
 

@@ -78,8 +78,7 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
     parameter real ksupply = 0.0;
 
     // TAP-1 OTA
-    // The tail passes on tail of the tap current; each of the pair units of one side gets a
-    // share pairunits of half of it.
+    // The tail passes tail times the tap current, split over the pairunits units of each side.
     parameter real tail_0 = 1.0;
     parameter real tail_1 = 0.0;
     parameter real tail_2 = 0.0;
@@ -113,7 +112,7 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
     real body, conductance, resistance;
     real vt1, n1, is1, vt2, n2, is2;
     real current, current1, vsg1, vsg2, copied, itap;
-    real slope, share, itail, level, ntail, istail, gm;
+    real slope, share, itail, level, npair, ispair, gm;
 
     analog function real poly;
         input c0, c1, c2, d;
@@ -176,10 +175,10 @@ module faltrim(vdd, vss, t5, t4, t3, t2, t1, t0, itap1, itap2, itap3, itap4, ico
         // tap-1 pair gm, EKV gm/ID at the unit's share of the tail
         itail = itap * poly(tail_0, tail_1, tail_2, x) * (1.0 + tail);
         share = 0.5 * itail / pairunits;
-        ntail = poly(np_0, np_1, np_2, x);
-        istail = exp(poly(lnisp_0, lnisp_1, lnisp_2, x));
-        level = sqrt(share / istail);
-        gm = pairunits * share / (ntail * ut) * (1.0 - exp(-level)) / level;
+        npair = poly(np_0, np_1, np_2, x);
+        ispair = exp(poly(lnisp_0, lnisp_1, lnisp_2, x));
+        level = sqrt(share / ispair);
+        gm = pairunits * share / (npair * ut) * (1.0 - exp(-level)) / level;
 
         // readouts in uA, uS and kOhm
         V(icore, vss) <+ 1e6 * current;
