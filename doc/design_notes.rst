@@ -239,11 +239,12 @@ Pair unit at the wrong drain voltage
 Open shunt switches leak at ff and 85 C
    With the body's temperature law alone, the model's R at 85 C at ff read 0.66% high at
    code 0 and 0.02% at code 63, and ``signoff sim signoff/faltrim.toml model --corner ff``
-   (core extracted) read the model's gm at 85 C 1.0% low. The open
-   shunt switches leak in parallel with R, in proportion to their width. The bench now reads
-   codes 0 and 63 in test mode at 0 C and 85 C as well, takes what the body law leaves at
-   code 0 as leakage per unit of switch width, and the model adds it for every open shunt.
-   The tap current then agrees within 0.1% at every corner and temperature.
+   (core extracted) read the model's gm at 85 C 1.0% low. The open shunt switches leak in
+   parallel with R, in proportion to their width. The bench now reads codes 0 and 63 in test
+   mode at 0 C and 85 C as well, takes what the body law leaves at code 0 as leakage per unit
+   of switch width, and the model adds it for every open shunt. The tap current then agrees
+   within 0.1% at every corner and temperature on the schematic, and the extracted run's gm
+   within 0.34%.
 
 The core solve found no root
    Each side's fit holds near 10 uA only. With different slope factors on the two sides,
