@@ -197,7 +197,7 @@ run covers a case yet, the row says so and the part stands on the pending list.
    * - R20
      - CI time on two cores was estimated at 70 to 80 CPU minutes from the plan's rates.
      - Minor
-     - The whole of .ci/run is timed once pinned to two cores, with the layout checks and the
-       planted faults in it.
-     - README, which records that run: 18 minutes 41 seconds pinned to two cores, about 37
+     - The whole of .ci/run is timed pinned to two cores, with the layout checks, the model
+       bench and the three planted faults in it.
+     - README, which records that run: 22 minutes 0 seconds pinned to two cores, about 39
        CPU minutes.

@@ -76,8 +76,9 @@ gates shut fails startup_zero, and a group of four M2 units left out of both the
 and the layout script (LVS still matches) fails model_agreement at 12.6% to 12.9%.
 
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
-pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. The run of
-signoff/faltrim.toml takes about 42 CPU minutes, 5 minutes 45 seconds on eight cores.
+pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. In the CI run
+pinned to two cores below, the run of signoff/faltrim.toml took 21 minutes 39 seconds, of
+which the planted faults took 4 minutes 24 seconds.
 
 ## Model and trim yield
 
@@ -132,7 +133,8 @@ make setup test
 CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
 cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with an empty HOME, the whole of it
-took 18 minutes 41 seconds, about 37 CPU minutes.
+took 22 minutes 0 seconds, about 39 CPU minutes of user and system time. On eight cores it
+took 6 minutes 56 seconds.
 
 ## Files
 
