@@ -161,7 +161,7 @@ def build_netlist(cells=ROOT / "cells"):
 
 
 def trim_header(header_text, temperature=TRIM_TEMPERATURE):
-    """Return a header with its .temp and .param vdd lines set to the trim condition."""
+    """Return a header with its .param vdd line at the trim supply and its .temp line at temperature."""
     lines = header_text.splitlines()
     found = {"temp": False, "vdd": False}
     for index, line in enumerate(lines):
