@@ -20,7 +20,7 @@ from faltrim.trim import (
     netlist_includes,
     read_array,
     signoff_setup,
-    trim_die,
+    trim_search,
 )
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -623,12 +623,13 @@ def measure_blocks(header, netlist, folder, init_folder):
     folder = Path(folder)
     readings = read_array(header, netlist, folder / "array", init_folder)
     warm = {
-        celsius: read_array(header, netlist, folder / f"array_{celsius}c", init_folder, (0, LAST_CODE), celsius)
-        for celsius in TEMPERATURES
-        if celsius != FIT_TEMPERATURE
+        temperature: read_array(header, netlist, folder / f"array_{temperature}c", init_folder, (0, LAST_CODE), temperature)
+        for temperature in TEMPERATURES
+        if temperature != FIT_TEMPERATURE
     }
+    # The array was read under the trim's own conditions, so the search runs on those readings.
     try:
-        result, _ = trim_die(header, netlist, folder / "trim", init_folder)
+        result = trim_search(lambda code: readings[code])
     except DieRejected as rejection:
         raise ModelError(f"the die was rejected by the trim: {rejection}") from None
     sides = run_sides(header, netlist, init_folder)

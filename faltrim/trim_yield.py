@@ -116,7 +116,6 @@ class Batch:
     """A batch of dies in one ngspice session, each at its own code."""
 
     def __init__(self, card, dies, start, stop, init_folder):
-        self.start, self.stop = start, stop
         self.session = Session(init_folder)
         self.session.load(batch_deck(card, dies, start, stop))
         self.codes = {die: 0 for die in range(start, stop)}
