@@ -5,20 +5,25 @@ switched-capacitor gain-of-4 stage at each tap
 Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
 * TIMING
-* Each cycle samples for half a period and amplifies for the other half. 1 us is over 20 time
-* constants of a stage near 45 ns, so the end of the amplify phase is settled far below 0.1%.
-* Six cycles run before the two measured ones, while the macro and the OTAs start. The first
-* measured cycle must be even, because even cycles sample the positive step.
-.param period=2u
+* Each cycle samples for half a period and amplifies for the other half. Each phase is about
+* ten time constants of the slowest stage, as a pipeline would be clocked, so a bias line that
+* a step kicks and that has not settled by the end of the phase shows as gain error.
+* Four cycles run while the macro and the OTAs start, then four are measured: a small step of
+* each sign, then a large step of each sign. The input changes in the middle of each amplify
+* phase, so each cycle samples the level that the one before it left.
+.param period=0.8u
 .param half={period/2}
 .param edge=1n
 .param gap=10n
-.param step=20m
-.param measure_cycle=6
+.param small_step=20m
+.param large_step=50m
+.param measure_cycle=4
+.param compare_27=0
 .csparam period={period}
 .csparam half={half}
 .csparam gap={gap}
 .csparam measure_cycle={measure_cycle}
+.csparam compare_27={compare_27}
 
 * SUPPLY RAMP, EN TIED HIGH
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -44,11 +49,18 @@ Vphi2 phi2_source 0 pulse(0 {vdd} {half} {edge} {edge} {half-gap-edge} {period})
 Rphi2 phi2_source phi2 100
 
 * INPUT
-* A differential step of 20 mV about 0.6 V that changes sign in the middle of each amplify
-* phase, so even cycles sample +20 mV and odd cycles -20 mV. The driver is 100 Ohm, and each
-* stage has 1 kOhm of its own, which settles its sampling capacitors in a few nanoseconds.
-Vinp inp_source 0 pulse({0.6+step/2} {0.6-step/2} {1.5*half} {edge} {edge} {period-edge} {2*period})
-Vinn inn_source 0 pulse({0.6-step/2} {0.6+step/2} {1.5*half} {edge} {edge} {period-edge} {2*period})
+* A differential level about 0.6 V: plus and minus the small step in turn through the start
+* and the first two measured cycles, then plus and minus the large step. The driver is
+* 100 Ohm, and each stage has 1 kOhm of its own, which settles its sampling capacitors in a
+* few nanoseconds.
+.param s={small_step/2}
+.param extra={(large_step - small_step)/2}
+.param large_start={(measure_cycle + 1)*period + 1.5*half}
+Vsmall ind_small 0 pulse({s} {-s} {1.5*half} {edge} {edge} {period-edge} {2*period})
+Vlarge ind ind_small pwl(0 0 {large_start} 0 {large_start+edge} {extra} {large_start+period} {extra}
++ {large_start+period+edge} {-extra})
+Einp inp_source 0 vol='0.6 + v(ind)'
+Einn inn_source 0 vol='0.6 - v(ind)'
 Rinp inp_source inp 100
 Rinn inn_source inn 100
 
@@ -139,10 +151,25 @@ Xs4a 0 in4p in4n x4p x4n out4p out4n cmx cmb phi1 phi1e phi2 stage_slice
 .control
 save v(in1p) v(in1n) v(out1p) v(out1n) v(in2p) v(in2n) v(out2p) v(out2n)
 save v(in3p) v(in3n) v(out3p) v(out3n) v(in4p) v(in4n) v(out4p) v(out4n)
-let tstop = (measure_cycle + 2)*period
-tran 1n $&tstop 0 2n
+let tstop = (measure_cycle + 4)*period
+set wr_singlescale
 
-* DIFFERENTIAL RECORD
+* PHASES OF THE FOUR MEASURED CYCLES
+let index = 0
+foreach name small_positive small_negative large_positive large_negative
+  let start = (measure_cycle + index)*period
+  let sample_end = start + half - 2*gap
+  let amplify_start = start + half
+  let amplify_end = start + period - gap
+  echo "{$name}_sample_end = $&sample_end"
+  echo "{$name}_amplify_start = $&amplify_start"
+  echo "{$name}_amplify_end = $&amplify_end"
+  let index = index + 1
+end
+
+* RUN AT THE ROW'S TEMPERATURE, THEN AT 27 C ON THE SAME DIE
+echo "compare_27 = $&compare_27"
+tran 1n $&tstop 0 2n
 let input1 = v(in1p) - v(in1n)
 let output1 = v(out1p) - v(out1n)
 let input2 = v(in2p) - v(in2n)
@@ -151,24 +178,19 @@ let input3 = v(in3p) - v(in3n)
 let output3 = v(out3p) - v(out3n)
 let input4 = v(in4p) - v(in4n)
 let output4 = v(out4p) - v(out4n)
-set wr_singlescale
 wrdata stage.txt input1 output1 input2 output2 input3 output3 input4 output4
-
-* PHASES OF THE TWO MEASURED CYCLES
-* The even cycle samples the positive step and the odd one the negative step.
-let positive_start = measure_cycle*period
-let negative_start = (measure_cycle + 1)*period
-let positive_sample_end = positive_start + half - 2*gap
-let positive_amplify_start = positive_start + half
-let positive_amplify_end = positive_start + period - gap
-let negative_sample_end = negative_start + half - 2*gap
-let negative_amplify_start = negative_start + half
-let negative_amplify_end = negative_start + period - gap
-echo "positive_sample_end = $&positive_sample_end"
-echo "positive_amplify_start = $&positive_amplify_start"
-echo "positive_amplify_end = $&positive_amplify_end"
-echo "negative_sample_end = $&negative_sample_end"
-echo "negative_amplify_start = $&negative_amplify_start"
-echo "negative_amplify_end = $&negative_amplify_end"
+if compare_27 = 1
+  option temp=27
+  tran 1n $&tstop 0 2n
+  let input1 = v(in1p) - v(in1n)
+  let output1 = v(out1p) - v(out1n)
+  let input2 = v(in2p) - v(in2n)
+  let output2 = v(out2p) - v(out2n)
+  let input3 = v(in3p) - v(in3n)
+  let output3 = v(out3p) - v(out3n)
+  let input4 = v(in4p) - v(in4n)
+  let output4 = v(out4p) - v(out4n)
+  wrdata stage_27.txt input1 output1 input2 output2 input3 output3 input4 output4
+end
 .endc
 .end

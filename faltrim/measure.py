@@ -284,3 +284,14 @@ def stage_figures(taus, gains):
     errors = [stage_gain_error(gain) for gain in gains]
     spread = 100.0 * (taus.max() - taus.min()) / taus.min()
     return float(spread), max(errors), errors
+
+
+def tau_drifts(taus, reference_taus):
+    """Return 100 (tau / tau_reference - 1) for each stage, in %."""
+    taus = _finite_array(taus, "tau")
+    reference_taus = _finite_array(reference_taus, "reference tau")
+    if taus.size != reference_taus.size:
+        raise MeasureError(f"{taus.size} time constants for {reference_taus.size} references")
+    if np.any(taus <= 0) or np.any(reference_taus <= 0):
+        raise MeasureError("a time constant is zero or negative")
+    return [float(value) for value in 100.0 * (taus / reference_taus - 1)]

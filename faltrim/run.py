@@ -18,7 +18,6 @@ from faltrim.trim import (
 FIGURE_PATTERN = re.compile(
     r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
 )
-CODE_PATTERN = re.compile(r"^\s*\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE)
 PARAMETER_PATTERN = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=", re.IGNORECASE)
 
 
@@ -125,47 +124,103 @@ def post_whole(folder, figures):
 
 
 STAGES = 4
+REFERENCE_TEMPERATURE = 27.0
+STAGE_CYCLES = ("small_positive", "small_negative", "large_positive", "large_negative")
 STAGE_PHASES = tuple(
-    f"{sign}_{instant}"
-    for sign in ("positive", "negative")
+    f"{cycle}_{instant}"
+    for cycle in STAGE_CYCLES
     for instant in ("sample_end", "amplify_start", "amplify_end")
 )
+ANALYSIS_PATTERN = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def analysis_temperatures(lines):
+    """Return the temperatures that ngspice reports for each analysis of a log, in order."""
+    return [float(match.group(1)) for match in map(ANALYSIS_PATTERN.search, lines) if match]
+
+
+def stage_record(path, figures):
+    """Return each stage's time constant, small-step gain and large-step gain from one record.
+
+    Each measured cycle's amplify phase is judged against the input that it sampled. The time
+    constant is the mean over the two small steps, because the large steps put the cascodes
+    nearer their edges.
+    """
+    data = read_columns(path, 1 + 2 * STAGES)
+    time = data[:, 0]
+    taus, small_gains, large_gains = [], [], []
+    for stage in range(1, STAGES + 1):
+        stage_input, stage_output = data[:, 2 * stage - 1], data[:, 2 * stage]
+        sampled, settled, constants = {}, {}, []
+        for cycle in STAGE_CYCLES:
+            start, end = figures[f"{cycle}_amplify_start"], figures[f"{cycle}_amplify_end"]
+            sampled[cycle] = measure.value_at(time, stage_input, figures[f"{cycle}_sample_end"])
+            settled[cycle] = measure.value_at(time, stage_output, end)
+            if cycle.startswith("small"):
+                constants.append(measure.settling_constant(time, stage_output, start, end))
+        taus.append(float(np.mean(constants)))
+        small_gains.append(measure.stage_gain(
+            sampled["small_positive"], sampled["small_negative"],
+            settled["small_positive"], settled["small_negative"]))
+        large_gains.append(measure.stage_gain(
+            sampled["large_positive"], sampled["large_negative"],
+            settled["large_positive"], settled["large_negative"]))
+    return taus, small_gains, large_gains
 
 
 def post_stage(folder, figures):
-    """Settling time constant and gain of the four switched-capacitor stages.
+    """Settling time constant, small-step gain and large-step gain of the four stages.
 
-    The deck prints the instants of two cycles in s, the first sampling a positive input
-    step and the second a negative one: positive_sample_end, positive_amplify_start and
-    positive_amplify_end, and the same for negative. stage.txt, written by wrdata after
-    `set wr_singlescale`, holds nine columns: time in s, then for each stage from 1 to 4
-    its differential input and its differential output in V.
+    The deck prints the instants of four measured cycles in s: for each of small_positive,
+    small_negative, large_positive and large_negative its sample_end, amplify_start and
+    amplify_end. stage.txt, written by wrdata after `set wr_singlescale`, holds nine
+    columns: time in s, then for each stage from 1 to 4 its differential input and its
+    differential output in V. When the deck ran a second analysis at 27 C on the same die,
+    stage_27.txt holds the same columns, and each stage's time-constant drift from 27 C is
+    given too. stage.log must report each analysis at the temperature meant.
     """
     missing = [name for name in STAGE_PHASES if name not in figures]
     if missing:
         raise BenchError("the deck printed no " + ", ".join(missing))
-    data = read_columns(Path(folder) / "stage.txt", 1 + 2 * STAGES)
-    time = data[:, 0]
-    results, taus, gains = {}, [], []
+    folder = Path(folder)
+    taus, small_gains, large_gains = stage_record(folder / "stage.txt", figures)
+    spread, worst, errors = measure.stage_figures(taus, small_gains)
+    _, swing_worst, swing_errors = measure.stage_figures(taus, large_gains)
+    results = {}
     for stage in range(1, STAGES + 1):
-        stage_input, stage_output = data[:, 2 * stage - 1], data[:, 2 * stage]
-        sampled, settled, constants = [], [], []
-        for sign in ("positive", "negative"):
-            start, end = figures[f"{sign}_amplify_start"], figures[f"{sign}_amplify_end"]
-            sampled.append(measure.value_at(time, stage_input, figures[f"{sign}_sample_end"]))
-            settled.append(measure.value_at(time, stage_output, end))
-            constants.append(measure.settling_constant(time, stage_output, start, end))
-        taus.append(float(np.mean(constants)))
-        gains.append(measure.stage_gain(*sampled, *settled))
-    spread, worst, errors = measure.stage_figures(taus, gains)
-    for stage, (tau, gain, error) in enumerate(zip(taus, gains, errors), start=1):
-        results[f"tau_{stage}_ns"] = tau * 1e9
-        results[f"gain_{stage}"] = gain
-        results[f"gain_err_{stage}_pct"] = error
+        results[f"tau_{stage}_ns"] = taus[stage - 1] * 1e9
+        results[f"gain_{stage}"] = small_gains[stage - 1]
+        results[f"gain_err_{stage}_pct"] = errors[stage - 1]
+        results[f"swing_gain_{stage}"] = large_gains[stage - 1]
+        results[f"swing_gain_err_{stage}_pct"] = swing_errors[stage - 1]
     results["tau_spread_pct"] = spread
     results["gain_err_pct"] = worst
+    results["swing_gain_err_pct"] = swing_worst
+
+    reference = folder / "stage_27.txt"
+    temperatures = analysis_temperatures((folder / "stage.log").read_text(errors="replace").splitlines())
+    expected = 2 if figures.get("compare_27") == 1 else 1
+    if len(temperatures) != expected:
+        raise BenchError(f"stage.log reports {len(temperatures)} analyses, not {expected}")
+    if expected == 2:
+        if temperatures[1] != REFERENCE_TEMPERATURE:
+            raise BenchError(f"the reference analysis ran at {temperatures[1]:g} C, not 27 C")
+        reference_taus, _, _ = stage_record(reference, figures)
+        drifts = measure.tau_drifts(taus, reference_taus)
+        for stage in range(1, STAGES + 1):
+            results[f"tau_27_{stage}_ns"] = reference_taus[stage - 1] * 1e9
+            results[f"tau_drift_{stage}_pct"] = drifts[stage - 1]
+        results["tau_drift_pct"] = max(abs(drift) for drift in drifts)
+    results["temperature"] = temperatures[0]
     return results
 
+
+def stage_parameters(header_text):
+    """Ask the stage deck for a second analysis at 27 C when the row's temperature is another."""
+    return {"compare_27": int(header_temperature(header_text) != REFERENCE_TEMPERATURE)}
+
+
+BENCH_PARAMETERS = {"stage": stage_parameters}
 
 POST = {
     "startup": post_settling,
@@ -189,13 +244,16 @@ def header_parameters(header_text):
     return names
 
 
-def compose_deck(deck_text, header_path, includes, code, header_names=()):
-    """Return the bench deck with the header, the cell includes and the trimmed code.
+def compose_deck(deck_text, header_path, includes, code, header_names=(), parameters=None):
+    """Return the bench deck with the header, the cell includes, the trimmed code and parameters.
 
-    A deck's own default for a parameter that the header sets (a row's `at` value, such
-    as tramp) is dropped, because a later .param would override the header's.
+    Each entry of parameters replaces the deck's own `.param NAME=` line, which must stand
+    once, as the code's does. A deck's own default for a parameter that the header sets (a
+    row's `at` value, such as tramp) is dropped, because a later .param would override the
+    header's.
     """
     header_names = {name.lower() for name in header_names}
+    settings = {"code": code, **(parameters or {})}
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError("the deck is empty")
@@ -204,24 +262,35 @@ def compose_deck(deck_text, header_path, includes, code, header_names=()):
         body.pop()
     if body and body[-1].strip().lower() == ".end":
         body.pop()
-    replaced = 0
-    for index, line in enumerate(body):
-        if CODE_PATTERN.match(line):
-            body[index] = f".param code={code}"
-            replaced += 1
-    if replaced != 1:
-        raise BenchError(f"the deck has {replaced} `.param code=` lines, not one")
+    for name, value in settings.items():
+        pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.IGNORECASE)
+        places = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(places) != 1:
+            raise BenchError(f"the deck has {len(places)} `.param {name}=` lines, not one")
+        body[places[0]] = f".param {name}={value}"
     kept = []
     for line in body:
         match = PARAMETER_PATTERN.match(line)
-        if match and match.group(1).lower() in header_names and not CODE_PATTERN.match(line):
+        if match and match.group(1).lower() in header_names and match.group(1).lower() not in settings:
             continue
         kept.append(line)
     out = [title, f".include {header_path}"] + list(includes) + kept + [".end"]
     return "\n".join(out) + "\n"
 
 
-def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "benches"):
+def header_temperature(header_text):
+    """Return the temperature of a header's .temp line."""
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            try:
+                return float(words[1])
+            except ValueError:
+                break
+    raise BenchError("the header has no readable .temp line")
+
+
+def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "benches", parameters=None):
     """Run benches/BENCH.sp at a code in its own ngspice process and return its figures."""
     folder = Path(folder)
     deck = Path(decks) / f"{bench}.sp"
@@ -229,7 +298,7 @@ def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "bench
         raise BenchError(f"{deck} does not exist")
     includes = [f".include {Path(netlist_path).resolve()}"]
     names = header_parameters(Path(header_path).read_text())
-    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code, names)
+    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code, names, parameters)
     (folder / f"{bench}.sp").write_text(text)
     log = folder / f"{bench}.log"
     with open(log, "w") as output:
@@ -284,7 +353,8 @@ def main(argv=None):
         return status
 
     try:
-        figures = run_deck(arguments.bench, result.code, header, netlist, folder, arguments.decks)
+        parameters = BENCH_PARAMETERS.get(arguments.bench, lambda text: {})(header.read_text())
+        figures = run_deck(arguments.bench, result.code, header, netlist, folder, arguments.decks, parameters)
         post = POST.get(arguments.bench)
         if post:
             figures.update(post(folder, figures))

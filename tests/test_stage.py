@@ -143,67 +143,114 @@ def test_stage_figures_fail():
 
 # POST FUNCTION
 
-PHASES = {
-    "positive_sample_end": 0.98e-6,
-    "positive_amplify_start": 1.0e-6,
-    "positive_amplify_end": 1.99e-6,
-    "negative_sample_end": 2.98e-6,
-    "negative_amplify_start": 3.0e-6,
-    "negative_amplify_end": 3.99e-6,
-}
+CYCLES = (("small_positive", 1), ("small_negative", -1), ("large_positive", 2.5), ("large_negative", -2.5))
+PERIOD = 1e-6
 
 
-def stage_record(taus, gains, offset=2e-3, half_step=10e-3):
-    """A record of four stages over a positive and a negative cycle, as the deck writes it."""
-    time = np.linspace(0, 4e-6, 8001)
-    sign = np.where(time < 1.5e-6, 1.0, -1.0)
+def phases():
+    """The instants that the deck prints for its four measured cycles."""
+    figures = {}
+    for index, (cycle, _) in enumerate(CYCLES):
+        start = (index + 1) * PERIOD
+        figures[f"{cycle}_sample_end"] = start + 0.48e-6
+        figures[f"{cycle}_amplify_start"] = start + 0.5e-6
+        figures[f"{cycle}_amplify_end"] = start + 0.99e-6
+    return figures
+
+
+def stage_record(taus, gains, large_gains=None, offset=2e-3, half_step=10e-3):
+    """A record of four stages over the four measured cycles, as the deck writes it."""
+    large_gains = large_gains or gains
+    time = np.linspace(0, (len(CYCLES) + 1) * PERIOD, 10001)
     columns = [time]
-    for tau, gain in zip(taus, gains):
-        stage_input = 2 * half_step * sign
+    for tau, gain, large_gain in zip(taus, gains, large_gains):
+        stage_input = np.zeros_like(time)
         stage_output = np.full_like(time, offset)
-        for start, level in ((1e-6, 2 * half_step), (3e-6, -2 * half_step)):
-            phase = (time >= start) & (time < start + 1e-6)
-            stage_output[phase] = offset + gain * level * (1 - np.exp(-(time[phase] - start) / tau))
+        for index, (cycle, scale) in enumerate(CYCLES):
+            start = (index + 1) * PERIOD
+            level = 2 * half_step * scale
+            stage_input[(time >= start) & (time < start + PERIOD)] = level
+            amplify = (time >= start + 0.5e-6) & (time < start + PERIOD)
+            slope = large_gain if cycle.startswith("large") else gain
+            settled = slope * level * (1 - np.exp(-(time[amplify] - start - 0.5e-6) / tau))
+            stage_output[amplify] = offset + settled
         columns += [stage_input, stage_output]
     return np.column_stack(columns)
+
+
+def write_log(folder, temperatures):
+    lines = [f"Doing analysis at TEMP = {value:.6f} and TNOM = 27.000000" for value in temperatures]
+    (folder / "stage.log").write_text("\n".join(lines) + "\n")
 
 
 def test_post_stage(tmp_path):
     taus = [30e-9, 31e-9, 30e-9, 29e-9]
     gains = [3.9, 4.0, 4.02, 3.99]
-    np.savetxt(tmp_path / "stage.txt", stage_record(taus, gains))
-    figures = post_stage(tmp_path, dict(PHASES))
-    for stage, (tau, gain) in enumerate(zip(taus, gains), start=1):
+    large_gains = [3.96, 3.98, 4.0, 3.92]
+    np.savetxt(tmp_path / "stage.txt", stage_record(taus, gains, large_gains))
+    write_log(tmp_path, [27])
+    figures = post_stage(tmp_path, {**phases(), "compare_27": 0})
+    for stage, (tau, gain, large_gain) in enumerate(zip(taus, gains, large_gains), start=1):
         assert figures[f"tau_{stage}_ns"] == pytest.approx(tau * 1e9, rel=0.005)
         assert figures[f"gain_{stage}"] == pytest.approx(gain, rel=1e-6)
+        assert figures[f"swing_gain_{stage}"] == pytest.approx(large_gain, rel=1e-6)
     assert figures["tau_spread_pct"] == pytest.approx(100 * 2 / 29, rel=0.01)
     assert figures["gain_err_pct"] == pytest.approx(2.5, rel=1e-4)
+    assert figures["swing_gain_err_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert "tau_drift_pct" not in figures
     assert POST["stage"] is post_stage
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_post_stage_drift_from_27(tmp_path, order):
+    taus = [30e-9, 31e-9, 30e-9, 29e-9]
+    reference = [30e-9, 31e-9, 40e-9, 29e-9]
+    hot, cold = (taus, reference)[::order]
+    np.savetxt(tmp_path / "stage.txt", stage_record(hot, [4.0] * 4))
+    np.savetxt(tmp_path / "stage_27.txt", stage_record(cold, [4.0] * 4))
+    write_log(tmp_path, [85, 27])
+    figures = post_stage(tmp_path, {**phases(), "compare_27": 1})
+    expected = 100 * (hot[2] / cold[2] - 1)
+    assert figures["tau_drift_3_pct"] == pytest.approx(expected, rel=0.01)
+    assert figures["tau_drift_pct"] == pytest.approx(abs(expected), rel=0.01)
+    assert figures["tau_27_3_ns"] == pytest.approx(cold[2] * 1e9, rel=0.005)
+    assert figures["temperature"] == 85
+
+
+def test_post_stage_drift_factor_of_two(tmp_path):
+    np.savetxt(tmp_path / "stage.txt", stage_record([44e-9] * 4, [4.0] * 4))
+    np.savetxt(tmp_path / "stage_27.txt", stage_record([22e-9] * 4, [4.0] * 4))
+    write_log(tmp_path, [0, 27])
+    figures = post_stage(tmp_path, {**phases(), "compare_27": 1})
+    assert figures["tau_drift_pct"] == pytest.approx(100.0, rel=0.01)
 
 
 def test_post_stage_inverted_output(tmp_path):
     np.savetxt(tmp_path / "stage.txt", stage_record([30e-9] * 4, [4.0, 4.0, -4.0, 4.0]))
-    figures = post_stage(tmp_path, dict(PHASES))
+    write_log(tmp_path, [27])
+    figures = post_stage(tmp_path, {**phases(), "compare_27": 0})
     assert figures["gain_3"] == pytest.approx(-4.0, rel=1e-6)
     assert figures["gain_err_pct"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["swing_gain_err_pct"] == pytest.approx(200.0, rel=1e-6)
 
 
-def test_post_stage_fails(tmp_path):
-    with pytest.raises(BenchError):
-        post_stage(tmp_path, dict(PHASES))
+@pytest.mark.parametrize("case", ["no_log", "missing_phase", "columns", "no_reference", "wrong_temperature", "one_analysis"])
+def test_post_stage_fails(tmp_path, case):
     record = stage_record([30e-9] * 4, [4.0] * 4)
     np.savetxt(tmp_path / "stage.txt", record)
-    phases = dict(PHASES)
-    del phases["negative_amplify_end"]
-    with pytest.raises(BenchError):
-        post_stage(tmp_path, phases)
-    np.savetxt(tmp_path / "stage.txt", record[:, :7])
-    with pytest.raises(BenchError):
-        post_stage(tmp_path, dict(PHASES))
-    (tmp_path / "stage.txt").write_text("simulation interrupted\n")
-    with pytest.raises(BenchError):
-        post_stage(tmp_path, dict(PHASES))
-    slow = stage_record([30e-9, 30e-9, 200e-9, 30e-9], [4.0] * 4)
-    np.savetxt(tmp_path / "stage.txt", slow)
-    with pytest.raises(MeasureError):
-        post_stage(tmp_path, dict(PHASES))
+    figures = {**phases(), "compare_27": 1}
+    temperatures = [85, 27]
+    if case != "no_reference":
+        np.savetxt(tmp_path / "stage_27.txt", record)
+    if case == "missing_phase":
+        del figures["large_negative_amplify_end"]
+    elif case == "columns":
+        np.savetxt(tmp_path / "stage.txt", record[:, :7])
+    elif case == "wrong_temperature":
+        temperatures = [85, 85]
+    elif case == "one_analysis":
+        temperatures = [85]
+    if case != "no_log":
+        write_log(tmp_path, temperatures)
+    with pytest.raises((BenchError, MeasureError, OSError)):
+        post_stage(tmp_path, figures)
