@@ -21,7 +21,7 @@ Vota vota_supply 0 {vdd}
 Rota vota_supply vdd_ota 0.5
 
 .control
-save v(vdd) v(xdut.xcore.rbot) i(vitap4)
+save v(vdd) v(xdut.xcore.rbot) i(vitap4) v(vbn) v(vcn) v(vcp)
 let tstop = twake + 40e-6
 let tail = tstop - 2e-6
 tran 10n $&tstop 0 0.1u
@@ -34,7 +34,11 @@ let tap_current = -i(vitap4)
 meas tran end_voltage avg core_voltage from=$&tail to=$&tstop
 meas tran end_current avg tap_current from=$&tail to=$&tstop
 let core_current = core_voltage*end_current/end_voltage
+set wr_singlescale
 wrdata current.txt core_current
+
+* OTA GATE LINES
+wrdata lines.txt v(vbn) v(vcn) v(vcp)
 echo "t0 = $&twake"
 .endc
 .end

@@ -3,6 +3,8 @@ import numpy as np
 SETTLING_BAND = 0.01
 FINAL_SHARE = 0.05
 MINIMUM_FINAL_CURRENT = 1e-6
+# Power-down holds the OTA gate lines at vss, and the lowest running line (vcp) sits near 0.28 V.
+MINIMUM_FINAL_VOLTAGE = 0.05
 MINIMUM_POINTS = 20
 
 GM_TARGETS_SIEMENS = (200e-6, 100e-6, 50e-6, 50e-6)
@@ -40,42 +42,57 @@ def _record(time, value, name="value"):
 
 # SETTLING
 
-def settling_time(time, current, start):
-    """Return (seconds after start, final current) at which the current enters and
-    stays within 1% of its final value.
+def settling_time(time, value, start, floor=MINIMUM_FINAL_CURRENT):
+    """Return (seconds after start, final value) at which a current or a voltage enters
+    and stays within 1% of its final value.
 
-    The final value is the mean over the last 5% of the record's time. A core that
-    rests at zero (final current within 1 uA of zero) never settles, so it reads as
-    the whole record after start, a bound that fails any limit shorter than the
-    record. The record fails when it is too short, when the final current is 1 uA
-    or more below zero, or when the current is still outside the band within that
-    last 5%, where settling cannot be told from drift.
+    The final value is the mean over the last 5% of the record's time. A value that
+    rests at zero (final value within floor of zero, 1 uA for a core current) never
+    settles, so it reads as the whole record after start, a bound that fails any limit
+    shorter than the record. The record fails when it is too short, when the final
+    value is floor or more below zero, or when the value is still outside the band
+    within that last 5%, where settling cannot be told from drift.
     """
-    time, current = _record(time, current, "current")
+    time, value = _record(time, value)
     if not np.isfinite(start) or start >= time[-1]:
         raise MeasureError(f"record ends at {time[-1]:g} s, not after the start at {start:g} s")
+    if not floor > 0:
+        raise MeasureError(f"the floor {floor:g} is not positive")
 
     tail_start = time[-1] - FINAL_SHARE * (time[-1] - time[0])
     tail = time >= tail_start
-    final = float(np.mean(current[tail]))
-    if final <= -MINIMUM_FINAL_CURRENT:
-        raise MeasureError(f"final current {final:g} A is negative, the record has the wrong sign")
-    if final < MINIMUM_FINAL_CURRENT:
+    final = float(np.mean(value[tail]))
+    if final <= -floor:
+        raise MeasureError(f"final value {final:g} is negative, the record has the wrong sign")
+    if final < floor:
         return float(time[-1] - start), final
 
-    outside = np.abs(current - final) > SETTLING_BAND * final
+    outside = np.abs(value - final) > SETTLING_BAND * final
     if not np.any(outside):
         return 0.0, final
     last = int(np.flatnonzero(outside)[-1])
     if last >= time.size - 1 or time[last + 1] >= tail_start:
-        raise MeasureError("the current does not settle within the record")
+        raise MeasureError("the value does not settle within the record")
 
     # Interpolate the band crossing between the last sample outside and the next one.
-    edge = final * (1 + SETTLING_BAND * np.sign(current[last] - final))
-    span = current[last + 1] - current[last]
-    share = (edge - current[last]) / span if span != 0 else 1.0
+    edge = final * (1 + SETTLING_BAND * np.sign(value[last] - final))
+    span = value[last + 1] - value[last]
+    share = (edge - value[last]) / span if span != 0 else 1.0
     settled = time[last] + min(max(share, 0.0), 1.0) * (time[last + 1] - time[last])
     return max(settled - start, 0.0), final
+
+
+def latest_settling(time, values, start, floor=MINIMUM_FINAL_VOLTAGE):
+    """Return (latest settling time after start, each record's (seconds, final value)).
+
+    Each record of values is judged against its own final value by settling_time, so one
+    that rests at zero reads as the whole record after start and one that never settles
+    fails the whole set.
+    """
+    if len(values) == 0:
+        raise MeasureError("no record to judge")
+    results = [settling_time(time, value, start, floor) for value in values]
+    return max(seconds for seconds, _ in results), results
 
 
 # LOOP GAIN

@@ -77,6 +77,29 @@ def post_settling(folder, figures):
     return {"t99_us": seconds * 1e6, "final_ua": final * 1e6}
 
 
+GATE_LINES = ("vbn", "vcn", "vcp")
+
+
+def post_wake(folder, figures):
+    """Settling of the core current and of the OTA gate lines after en rises.
+
+    Besides current.txt (see post_settling), the deck writes lines.txt with
+    `wrdata lines.txt v(vbn) v(vcn) v(vcp)` after `set wr_singlescale`: four columns,
+    time in s and each line in V. lines_t99_us is the latest of the three lines.
+    """
+    results = post_settling(folder, figures)
+    data = read_columns(Path(folder) / "lines.txt", 1 + len(GATE_LINES))
+    latest, lines = measure.latest_settling(
+        data[:, 0], [data[:, column] for column in range(1, 1 + len(GATE_LINES))], figures["t0"])
+    for name, (seconds, final) in zip(GATE_LINES, lines):
+        if final < measure.MINIMUM_FINAL_VOLTAGE:
+            print(f"{name} rests at zero ({final:g} V), so its t99 is the whole record after t0", file=sys.stderr)
+        results[f"{name}_t99_us"] = seconds * 1e6
+        results[f"{name}_final"] = final
+    results["lines_t99_us"] = latest * 1e6
+    return results
+
+
 def post_loop(folder, figures):
     """Peak loop gain across pdrv and pgate by double injection.
 
@@ -224,7 +247,7 @@ BENCH_PARAMETERS = {"stage": stage_parameters}
 
 POST = {
     "startup": post_settling,
-    "wake": post_settling,
+    "wake": post_wake,
     "loop": post_loop,
     "supply": post_supply,
     "whole": post_whole,
