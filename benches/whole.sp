@@ -80,9 +80,12 @@ end
 echo "margin_min = $&margin_min"
 
 * TAPS, OTA GATES AND OWN POWER
+* Each tap current is the average over the last microsecond, because a single transient point
+* can carry trapezoidal ringing of a few tenths of a microampere.
 foreach tap 1 2 3 4
   let tap_current = -i(vitap{$tap})
-  let tap_ua = tap_current[last]*1e6
+  meas tran tap_average avg tap_current from=29u to=30u
+  let tap_ua = tap_average*1e6
   echo "itap{$tap}_ua = $&tap_ua"
 end
 let gate_vbn = v(vbn)

@@ -276,3 +276,20 @@ A command bench with one cell
    With ``cell = "faltrim_core"`` the netlist that signoff hands a command held only the core,
    and the trim deck failed on the other blocks. Every command bench now lists all four
    leaf cells.
+
+Benches
+-------
+
+Tap currents read at one transient point
+   The whole bench read each tap current at the last point of its transient. In a deck that
+   stepped the trim code, the tap-1 current flipped by about 0.5 uA between 20 ns points for
+   the first 20 us, which looks like trapezoidal ringing, so a single point can carry an
+   error of that size. The whole bench now reads each tap current as its average over the
+   last microsecond of the run. We checked the reading against an operating point of the
+   same circuit at tt, 27 C and 1.8 V with the core extracted and the rest as schematics.
+   The bench ran as ``signoff sim signoff/faltrim.toml whole --corner tt`` and trimmed to
+   code 32. A scratch copy of its deck at that code, with both supplies at a constant 1.8 V
+   and the compliance bench's node sets on the core, ran ``op``. The averages read 40.22529,
+   20.11265, 10.05632 and 10.05632 uA, and the operating point read 40.22528, 20.11264,
+   10.05632 and 10.05632 uA, so they agree within 0.0001%. The last transient point read
+   40.22537 uA for tap 1 in the same run, 0.0002% above the operating point.
