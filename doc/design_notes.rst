@@ -293,3 +293,18 @@ Tap currents read at one transient point
    20.11265, 10.05632 and 10.05632 uA, and the operating point read 40.22528, 20.11264,
    10.05632 and 10.05632 uA, so they agree within 0.0001%. The last transient point read
    40.22537 uA for tap 1 in the same run, 0.0002% above the operating point.
+
+Compliance sweep took five minutes
+   The compliance bench swept the taps' output node from 0.55 V to 1.5 V as a DC sweep with
+   node sets on the core. Each of its 96 points needed gmin stepping, and one run at ss took
+   about five minutes. The bench now starts the core in a transient and ramps the node slowly
+   up and back down, as the supply bench does, and each tap's figure comes from the average
+   of the two branches, which cancels the current that charges the node on the ramp. Two
+   things went wrong on the way. With the trapezoidal rule the taps read 3% low at ss while
+   the node stood still before the ramp, and the error vanished as soon as the node moved, so
+   the bench runs with gear integration. With the ramp turning at 0.55 V and 1.5 V, the
+   charging current stood on one branch only at each turn, and the end points read 14 ppm
+   and 17 ppm off the DC sweep, so the ramp now turns at 0.5 V and 1.55 V. At ss, with the
+   core extracted and the rest as schematics (``signoff sim signoff/faltrim.toml compliance
+   --corner ss``), the DC sweep read 0.02013% in 4 minutes 52 seconds of CPU time and the
+   ramp reads 0.02009% in 16 seconds.

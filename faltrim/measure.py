@@ -161,6 +161,56 @@ def supply_drift(supply, current, nominal=1.8):
     return 100.0 * (current.max() - current.min()) / reference
 
 
+# TAP COMPLIANCE
+
+COMPLIANCE_LOW = 0.55
+COMPLIANCE_HIGH = 1.5
+COMPLIANCE_REFERENCE = 1.0
+COMPLIANCE_STEP = 0.01
+RAMP_REACH = 1e-3
+
+
+def compliance_change(voltage, current, low=COMPLIANCE_LOW, high=COMPLIANCE_HIGH,
+                      reference=COMPLIANCE_REFERENCE, step=COMPLIANCE_STEP):
+    """Return 100 max |I(v) / I(reference) - 1| over low to high, in %, from a ramp up and back down.
+
+    The record is one rise followed by one fall of the tap's voltage. Each branch is read on a
+    grid of step from low to high, as a DC sweep would be, and the two branches are averaged
+    point by point, which cancels the current that charges the node's capacitance on the ramp.
+    The record fails when a branch misses either end of the range, when the voltage does not
+    rise and then fall, or when the current at the reference is below 1 uA.
+    """
+    voltage = _finite_array(voltage, "voltage")
+    current = _finite_array(current, "current")
+    if voltage.size != current.size:
+        raise MeasureError("voltage and current differ in length")
+    if voltage.size < MINIMUM_POINTS:
+        raise MeasureError(f"record too short: {voltage.size} points")
+    if not low < reference < high:
+        raise MeasureError(f"the reference {reference:g} V is not inside {low:g} V to {high:g} V")
+    peak = int(np.argmax(voltage))
+    rise_voltage, rise_current = voltage[:peak + 1], current[:peak + 1]
+    fall_voltage, fall_current = voltage[peak:][::-1], current[peak:][::-1]
+    grid = np.linspace(low, high, int(round((high - low) / step)) + 1)
+    readings = []
+    for name, branch_voltage, branch_current in (
+        ("rise", rise_voltage, rise_current),
+        ("fall", fall_voltage, fall_current),
+    ):
+        if branch_voltage.size < 2 or np.any(np.diff(branch_voltage) < 0):
+            raise MeasureError(f"the {name} of the ramp is not monotonic")
+        if branch_voltage[0] > low + RAMP_REACH or branch_voltage[-1] < high - RAMP_REACH:
+            raise MeasureError(
+                f"the {name} spans {branch_voltage[0]:g} V to {branch_voltage[-1]:g} V, "
+                f"not {low:g} V to {high:g} V")
+        readings.append(np.interp(np.append(grid, reference), branch_voltage, branch_current))
+    average = (readings[0] + readings[1]) / 2
+    at_reference = average[-1]
+    if at_reference < MINIMUM_FINAL_CURRENT:
+        raise MeasureError(f"current {at_reference:g} A at {reference:g} V is below 1 uA")
+    return float(100.0 * np.max(np.abs(average[:-1] / at_reference - 1)))
+
+
 # TRANSCONDUCTANCE
 
 def gm_error(gms, targets=GM_TARGETS_SIEMENS):

@@ -146,6 +146,28 @@ def post_whole(folder, figures):
     return {"gm_err_pct": measure.gm_error([figures[name] for name in names])}
 
 
+TAPS = 4
+
+
+def post_compliance(folder, figures):
+    """Each tap's current change over its output range, from a slow ramp up and back down.
+
+    The deck prints `t0 = seconds`, where the ramp starts from a running core, and writes
+    compliance.txt by wrdata after `set wr_singlescale`: six columns, time in s, the taps'
+    shared output node in V, and the four tap currents in A, positive as they sink. Rows
+    before t0 (the power-up) are left out. The ramp must turn outside 0.55 V to 1.5 V, because
+    the node's charging current cancels between the two branches only where both carry it.
+    """
+    if "t0" not in figures:
+        raise BenchError("the deck printed no t0")
+    data = read_columns(Path(folder) / "compliance.txt", 2 + TAPS)
+    ramp = data[data[:, 0] >= figures["t0"]]
+    changes = [measure.compliance_change(ramp[:, 1], ramp[:, 1 + tap]) for tap in range(1, TAPS + 1)]
+    results = {f"tap{tap}_pct": change for tap, change in enumerate(changes, start=1)}
+    results["worst_pct"] = max(changes)
+    return results
+
+
 STAGES = 4
 REFERENCE_TEMPERATURE = 27.0
 STAGE_CYCLES = ("small_positive", "small_negative", "large_positive", "large_negative")
@@ -250,6 +272,7 @@ POST = {
     "wake": post_wake,
     "loop": post_loop,
     "supply": post_supply,
+    "compliance": post_compliance,
     "whole": post_whole,
     "stage": post_stage,
 }
