@@ -186,7 +186,7 @@ each corner. Every bench that judges the macro in operation trims its own die fi
    * - Trim array DNL
      - at most 0.5 LSB
      - 0.11 LSB
-     - all 64 codes, ten samples at each corner
+     - all 64 codes, ten samples at tt
      - extracted
    * - Model tap-1 current against the transistors
      - within 2%

@@ -55,7 +55,7 @@ run covers a case yet, the row says so and the part stands on the pending list.
      - R is R_main in parallel with six switched shunts of 2^(5-i) unit resistors, each
        switch 0.07% of its shunt.
      - trim_r_error at every corner and sample, core_supply, and the project row trim_dnl
-       (all 64 codes, ten mismatch samples at each corner).
+       (all 64 codes, ten mismatch samples at tt).
    * - R6
      - One inverter per pin gave the wrong polarity for the PMOS switches, so en = 1 held
        the core off, and a reversed array sends the search to an end code.
