@@ -5,10 +5,15 @@ The cases R1 to R11 were found before any circuit existed, by reading the specif
 the plan and working concrete cases through them by hand. A second reading of the plan, with
 no simulation, added S1 and S2, and P1 came from our own benches. R12 to R15 and R21 came from
 a review of the first whole schematic, which simulated single benches and its own probe decks.
-R16 to R20 came from a review of the plan for the drawn core and for the model.
+R16 to R20 came from a review of the plan for the drawn core and for the model. R22 to R29
+came from a review of the finished specification, which ran the macro as the ADC team would
+use it, ran held-out corners and read the drawn core, and R30 to R34 from a review of the plan
+for the output window and the drawn macro.
 Each case below is one that held for the design as it stood. The table keeps its failing case,
 its severity, the fix that the design carries and the test or run that covers it now. Where no
-run covers a case yet, the row says so and the part stands on the pending list.
+run covers a case yet, the row says so and the part stands on the pending list. The fixes for
+R22 to R25 and R30 to R34 are being made in the bias generator and the stage bench, so their
+rows give the fix to be made and the row that is to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +206,117 @@ run covers a case yet, the row says so and the part stands on the pending list.
        bench and the three planted faults in it.
      - README, which records that run: 22 minutes 0 seconds pinned to two cores, about 39
        CPU minutes.
+   * - R22
+     - The tap-1 gain-of-4 stage keeps its gain error under 1% only up to about 0.49 V of
+       differential output at tt, 0.25 V at tt and 85 C and 0.13 V at ff, while CI tests
+       0.08 V. The NMOS cascode leaves saturation first, because the generator spends about
+       0.28 V of the stack on excess margin.
+     - Serious
+     - Place the stack for the window. Set the pair's VSD from a Vdsat replica near
+       Vdsat + 50 mV, cut the loads' margin to about 50 mV, and refer the output common mode
+       to the middle of the window.
+     - Covered by stage_swing (new row).
+   * - R23
+     - Stage 1's time constant reads 29.5 ns at tt and 27 C but 38.0 ns on the same die at
+       85 C and 37.2 ns at ff, while the pair's gm holds, and stage_tau_match compares the
+       stages at one corner only.
+     - Serious
+     - As R22, then trace the 2 to 3 ns that raising vbn does not explain.
+     - Covered by stage_tau_temperature (new row).
+   * - R24
+     - At the held-out crossed corners the stage's gain error reads 3.40% at fs and 85 C and
+       1.25% at ff with high passives, and the PMOS cascodes of OTAs 3 and 4 sit 34 mV inside
+       triode at fs.
+     - Serious
+     - As R22.
+     - Covered by the crossing configuration signoff/faltrim_cross.toml.
+   * - R25
+     - vcp and vcn settle with time constants of 160 to 330 ns against the stage's 30 to
+       37 ns, and a 0.59 V output swing kicks vcp by up to 220 mV, so settling to 0.1% takes
+       701 ns against 471 ns on ideal lines at tt.
+     - Minor
+     - Fix the window first and measure the kick again. If the lines still do not settle
+       within the amplify phase, give each stage its own line or buffer vcp and vcn, and check
+       the wake time afterwards.
+     - Covered by wake_lines (new row), and by the stage rows clocked at about ten time
+       constants a phase, where a kick that has not settled shows as gain error.
+   * - R26
+     - The core's M2 wells lie 18.7 um to 65 um from the nearest substrate tie, and the pair
+       array and the resistor row reach 102 um and 96 um. The extraction ties the substrate to
+       vss, so no row can see substrate noise reach rbot.
+     - Serious (layout)
+     - A p-tap ring on vss round the pair array, the resistor row and the mirror, and n-tap
+       rings on the wells where the rules allow.
+     - Not yet covered. The rings belong to the drawing of the whole macro, which has not
+       started, and layout_substrate_ties stands on the pending list.
+   * - R27
+     - en's met3 trunk of about 124 um ends on two gates with 0.213 um² between them, a
+       side-wall antenna ratio near 990 against the kit's 400 by hand, and no tool checks
+       antenna rules.
+     - Minor (layout)
+     - A kit antenna diode at every gate-only input of every drawn block (en, tmode, t5 .. t0,
+       vcmi), and the datasheet says that no tool ran antenna rules.
+     - Not yet covered. The diodes belong to the drawing of the whole macro, which has not
+       started, and layout_antenna_diodes stands on the pending list.
+   * - R28
+     - A well edge 1.5 um above the core mirror lies under 13.9 um of M3's gate length but
+       8.8 um of M4's, and M3 carries 1.46% of gm per 1% of current. The n3 and n4 lines cover
+       10% and 14% of the two gate areas.
+     - Minor (layout)
+     - At least 3 um from the mirror rows to any well, and n3 and n4 routed beside the rows.
+     - Not yet covered. The new spacing belongs to the drawing of the whole macro, which has
+       not started, and layout_mirror_wells stands on the pending list.
+   * - R29
+     - A tap current read at one transient point may carry trapezoidal ringing, seen as
+       ±0.5 uA between 20 ns points in a deck that stepped the trim code, and the whole bench
+       read its tap currents at its last point.
+     - Minor (benches)
+     - The whole bench reads each tap current as its average over the last microsecond of
+       the run.
+     - The whole bench, whose averages agree with an operating point of the same circuit
+       within 0.0001% at tt with the core extracted (design notes, Benches).
+   * - R30
+     - Cutting the pair to Vdsat + 50 mV and the loads to 0.128 V would lower a tap-1 slice's
+       open-loop gain at ff, 85 C and 1.98 V from about 546 to about 240, a 2.2% gain error.
+     - Fatal
+     - The budget carries a gain line, Aβ at least 100 at the peaks of the rated swing at
+       every corner, and the bench OTA may take longer or gain-boosted cascodes, with its pair
+       kept at M1's W/L per unit current.
+     - Covered by stage_gain_error and stage_swing (new row) at every corner and temperature.
+   * - R31
+     - At fs, 85 C and 1.98 V the window is 0.312 V single-ended, so 0.3 V of differential
+       output leaves 6 mV over the cascodes' Vdsat, and the window's centre moves from 0.59 V
+       at ss to 0.375 V at fs.
+     - Serious
+     - The gating swing is 0.2 V differential, the datasheet reports the largest swing with
+       1% gain error at each corner and temperature, and the common-mode reference comes from
+       both the PMOS replica and an NMOS stack.
+     - Covered by stage_swing (new row), and the stage row at fs in the crossing
+       configuration signoff/faltrim_cross.toml.
+   * - R32
+     - The stage runs, the crossing configuration, the compliance DC sweeps and the drawn
+       configurations would take CI past 60 minutes on two cores.
+     - Serious
+     - The stage transient clocked at about ten time constants a phase with its three figures
+       from one run, the compliance bench as a transient ramp, the crossing configuration
+       limited to the short benches that failed, and non-gating sweeps as make targets.
+     - Covered by the two-core CI time recorded in README. The compliance ramp takes 16
+       seconds of CPU time at ss against 4 minutes 52 seconds for the DC sweep (design notes,
+       Compliance sweep took five minutes).
+   * - R33
+     - signoff judges each run on its own, so an 85 C run has no 27 C time constant to
+       compare with, and stage_tau_temperature could not be measured.
+     - Serious
+     - The stage command at 0 C or 85 C also simulates 27 C on the same die in its own
+       session and prints the drift, and the crossing configuration runs the stage at fs,
+       85 C and 1.98 V.
+     - Covered by stage_tau_temperature (new row).
+   * - R34
+     - Decoupling vcp and vcn would need about 33 pF, some 16,000 um² of MIM against a band
+       of 8,550 um² that already holds the mirror, and startup_zero reads only the core
+       current, so a slow line would pass.
+     - Serious
+     - Fix the window first and measure the kick again. If the lines still do not settle
+       within the amplify phase, give each stage its own line or buffer vcp and vcn.
+     - Covered by wake_lines (new row), and the stage rows at an amplify phase of about ten
+       time constants.
