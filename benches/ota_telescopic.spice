@@ -27,11 +27,12 @@ XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd
 XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * NMOS CASCODES
-* L = 3 keeps gm/gds near 75 at ff, 85 C, where only 0.19 V is left across them. MA2 and MB2
-* in the generator run at the same density. A wider cascode puts more capacitance on lp and
-* ln, a pole inside the common-mode loop.
-XMncasp voutp vcn lp vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMncasn voutn vcn ln vss sky130_fd_pr__nfet_01v8 w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L = 1 keeps the capacitance on lp and ln small. The pole there sat near the stage's crossover
+* at L = 3, and its drift with temperature moved the stage's time constant 25% from 27 C to
+* 85 C at ff. At L = 1 it moves 3%, for a tenth of a percent of gain error at the swing's peak.
+* MB2 and MS2 in the generator run at the same density.
+XMncasp voutp vcn lp vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMncasn voutn vcn ln vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * NMOS LOADS
 * L = 1 gives the output conductance of a longer load at the load's VDS near 0.2 V, and keeps
@@ -54,13 +55,11 @@ XMcmsensen cms voutn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.
 XMcmrefn cmfb vbn cmtailn cmtailn sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * REFERENCE DIODE
-* A copy of one side's load under a cascode at the cascode's W/L. The cascode is kept at
-* L = 1 because a copy of the L = 3 cascode puts 0.7 pF on cmrs and the diode's own loop
-* then rings near 40 MHz. cmrs then sits 25 mV below lp, which moves the outputs by 3 mV.
-XMcmrefc cmfb vcn cmrs vss sky130_fd_pr__nfet_01v8 w=13.3 l=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
+* A copy of one side's load under a copy of its cascode, so cmrs sits where lp sits.
+XMcmrefc cmfb vcn cmrs vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMcmrefl cmrs cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * The sense sides sink into a matched diode, so both sides of each pair see the same VDS.
-XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=13.3 l=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
+XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMcmsensel cmss cms vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends ota_slice

@@ -10,7 +10,7 @@ XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMpa1 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpa2 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpa3 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
-XMca vbn pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMca wtop pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMpb1 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpb2 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpb3 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
@@ -25,19 +25,13 @@ XMpr6 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 p
 * units then carry 98% of a unit, a shift of well under 1 mV in vcp.
 XMcr srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* OUTPUT COMMON-MODE REFERENCE
-* The OTA holds its outputs at vbn. MA1 runs at a twentieth of the OTA load's density, near
-* weak inversion, so vbn sits about 0.13 V below the load gate: 0.45 V at tt, 0.49 V at ss and
-* 0.38 V at ff, where the input pair's source falls to 1.0 V and the PMOS cascode needs the room.
-* MA2 is three NMOS cascode units (w=10 l=3), so na sits where the loads' drains sit.
-XMa2 vbn vcn na vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMa1 na vbn vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
-
 * NMOS CASCODE GATE
-* MB2 is three cascode units in saturation. MB1 shares its gate and is held in triode, and its
-* W/L of 0.6 sets nb, and so the load drains, near Vdsat + 0.1 V. L = 4 gives it matching area.
-XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMb1 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* MB2 is three quarters of an OTA NMOS cascode (w=27 l=1) at three quarters of its current.
+* MB1 shares its gate and is held in triode, and its W/L of 1 sets nb, and so the loads'
+* drains, about 60 mV above the loads' Vdsat at every corner. A larger margin costs the
+* window, a smaller one the loads' gain.
+XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMb1 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR REPLICA
 * Three input units at vcmi, body at source, carry three copy units, so srep sits where the
@@ -47,16 +41,37 @@ XMr2 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 
 XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * PMOS CASCODE GATE
-* The other three copy units leave srep through Rsh and a replica cascode (three quarters of
-* an OTA cascode at 3.75 uA, w=37.5 l=2.5), so the pairs' drains sit one Rsh drop below their
-* source. Rsh (about 90 kOhm) puts the pairs at VSD near 0.32 V at every corner, where the
-* output conductance of an L = 1 unit is half its value at Vdsat + 0.1 V. It is the core's resistor at a copy of the core current, so
-* the drop follows I/gm of M1 over temperature.
-XRsh srep xsh vss sky130_fd_pr__res_high_po w=0.69 l=190
+* The other three copy units leave srep through MT and a replica cascode MRC (three quarters
+* of an OTA cascode at 3.75 uA). MT's gate is vcp, so it sits in triode with a drop that is a
+* fixed multiple of MRC's overdrive. xsh, and so each pair's drain, then sits a Vdsat replica
+* below the pairs' source: about 120 mV over the pair's Vdsat at every corner and temperature,
+* where a fixed resistor drop gave 150 mV at ff, 85 C and 200 mV at ss, 0 C. W/L = 1.2 sets
+* the margin for window and gain together. Less margin halves the short pair's gm/gds.
+XMt xsh vcp srep srep sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=37.5 l=2.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * The sink copies MB2 and MB1, so it carries the same three units.
-XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OUTPUT COMMON-MODE REFERENCE
+* MTOP follows vcp at sixteen times the OTA cascode's density, so wtop sits near the top of the
+* OTA's output window, where its PMOS cascode reaches its edge. MBOT follows vcn likewise, so
+* wbot sits near the bottom, where the NMOS cascode reaches its edge. The resistors put vbn
+* between them, so the outputs sit mid-window from ss (0.58 V) to fs, 85 C (0.40 V). Rtop is
+* 10% longer than Rbot, because the falling side's NMOS cascode keeps its gain nearer its edge
+* than the rising side's PMOS cascode.
+XMtop vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMbot vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRtop wtop vbn vss sky130_fd_pr__res_high_po w=0.69 l=420
+XRbot vbn wbot vss sky130_fd_pr__res_high_po w=0.69 l=380
+* Two copy units set MBOT's sink through a long NMOS mirror.
+XMq1 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
+XMq2 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
+XMqd qn qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMqs wbot qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vbn is a 190 kOhm node that sixteen common-mode reference gates load, so 0.8 pF of kit MIM
+* holds it against their kick.
+XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * POWER-DOWN
 * At en = 0 the core lifts pgate and pcas, which stops every copy, and these switches pull the
@@ -67,9 +82,12 @@ XMoff3 vcp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * WIRE LOADS
 Cw_vbn vbn vss 20f
+Cw_wtop wtop vss 15f
+Cw_wbot wbot vss 15f
 Cw_vcn vcn vss 30f
 Cw_vcp vcp vss 30f
 Cw_srep srep vss 15f
+Cw_xsh xsh vss 10f
 Cw_pgate pgate vss 20f
 Cw_pcas pcas vss 15f
 
