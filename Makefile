@@ -3,7 +3,7 @@ BENCHES := trim gm ratio compliance supply startup wake power loop whole mode ri
 CORNER ?= tt
 SEED ?=
 
-.PHONY: setup typ corners trim test signoff plots gds layout layout-plot yield
+.PHONY: setup typ corners trim test signoff plots gds layout layout-plot yield window
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,3 +43,7 @@ layout-plot: gds
 # Reads the gm_tap1_mismatch samples of the last run of signoff/faltrim.toml.
 yield:
 	python3 -m faltrim.trim_yield
+
+# The stage's largest output with under 1% gain error at each corner and temperature.
+window:
+	python3 -m faltrim.window --jobs $(or $(JOBS),4)

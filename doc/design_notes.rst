@@ -166,6 +166,63 @@ Stage settled as two poles
    every corner, and the worst gain error is 0.82% at ff (W = 40 um at L = 2 um gave 0.88%,
    and W = 30 um at L = 1.5 um missed 1% at ff).
 
+Output window
+-------------
+
+The figures in this section come from scratch runs of the stage bench (benches/stage.sp, or a
+one-stage copy of it at tap 3) with the whole macro as schematics, the core included, at the
+corner's nominal trim code, unless a note names a ``signoff sim`` run.
+
+Output window collapsed at the hot corners
+   At the 50 mV step of the stage bench at ff, 85 C, the rising output left the PMOS cascode
+   41 mV over its Vdsat and the falling output left the NMOS cascode 4 mV under it, while the
+   pair sat 150 mV and the loads 125 mV over theirs. At fs, 85 C and 1.98 V the PMOS cascode
+   was in triode (gm/gds of 1.7). The generator's resistor drop held the pair's VSD near
+   0.34 V at every corner, although the pair's Vdsat runs from 0.14 V at ss, 0 C to 0.22 V at
+   fs, 85 C, and the output common mode followed the loads' gate and not the window. The
+   generator now sets the pair's drain through MT, a triode device whose drop follows the
+   replica cascode's overdrive, cuts the loads' margin to about 60 mV through a wider MB1, and
+   puts vbn between two followers that mark the window's top and bottom. At fs, 85 C the PMOS
+   cascode keeps 86 mV at the swing's peak.
+
+Time constant rose with temperature
+   With the window repaired, the stage's time constant at ff still rose 6.4% from 27 C to
+   85 C on one die. About 1.5% of that is the pair's gm itself, which falls with the
+   resistor's temperature coefficient (2.5% at tt and ss). The rest is the pole at lp and ln,
+   which the NMOS cascode's gate capacitance sets near the stage's crossover, and which moves
+   down as its gm falls at 85 C. A cascode of W = 53 um and L = 4 um gave a drift of 20%, one
+   of 40 um by 1.5 um 5%, and the cascode is now 27 um by 1 um, which gives 3.3% at ff in
+   ``signoff sim signoff/faltrim.toml stage`` (at most 1.3% at ss and 1.7% at tt). Smaller
+   PMOS cascodes (30 um by 1.5 um) slowed the stage by 19% instead.
+
+Gain ran out at ff and 85 C
+   At ff, 85 C the 50 mV step's gain error stays near 1% whatever the placement, 1.033% in the
+   design as it stands. Every millivolt given to one device's margin is taken from another,
+   and near its edge a cascode's gm/gds does not grow with length (27 at 85 mV for both
+   L = 2.5 um and 4 um). The three attempts are kept on the pending list:
+
+   - the window placed by the new generator around the first OTA: 1.003%, with a time
+     constant drift of 6.4%;
+   - longer PMOS cascodes (80 um by 4 um), NMOS cascodes (53 um by 4 um) and loads (40 um by
+     2 um): 0.86% at the best placement, but the stage then settled as two poles and no time
+     constant could be fitted; loads of 60 um by 3 um read 0.995% but put about 3 pF on the
+     common-mode loop's node, where L = 2 um loads had already cost that loop its margin;
+   - the short NMOS cascode with the loads' margin and the common mode swept by ±20 mV: 0.985%
+     to 1.07%.
+
+   Gain-boosted cascodes are the fix that remains. They are not built.
+
+Stage not running after four cycles at ss
+   With the clock at 0.8 us, four cycles (3.2 us) before the first measured one left the stage
+   at ss, 0 C with no output in that cycle, because the macro and the OTAs need about 3.8 us
+   to start there. The bench now runs six cycles first.
+
+Kick on the shared lines
+   At the 50 mV step the lines now move by 7 to 13 mV (vcp) and about 1 mV (vcn) at tt, ss
+   and ff, against 113 mV to 220 mV and 32 mV to 71 mV with the old window, because no OTA
+   side leaves saturation. Both are within 0.5 mV of their amplify-phase level 223 ns into
+   the 390 ns phase at ff, so the lines stay shared and unbuffered.
+
 Drawn core
 ----------
 
