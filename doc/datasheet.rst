@@ -19,6 +19,8 @@ The core is drawn. Each figure on this page names its source:
   drawn core by itself.
 - *Model* figures come from the Verilog-A model, either in the model bench of the first run
   or in the trim-yield record of ``make yield``.
+- *Crossed* figures come from ``signoff sim`` runs of signoff/faltrim_cross.toml, with the
+  same netlists as the first run (see Crossed corners).
 
 Ports
 -----
@@ -372,3 +374,262 @@ current.
 .. image:: layout.png
 
 The layout plot is drawn by ``doc/plot_layout.py`` from the GDS that ``make gds`` writes.
+
+Crossed corners
+---------------
+
+The locked corners move process, passives, temperature and supply together. We also ran the
+shortest bench of each block once at the twelve crossings that the specification's ranges
+allow, on a die with no mismatch. They are the corners of signoff/faltrim_cross.toml:
+
+- ss transistors at 0 C and 1.98 V, and ff transistors at 85 C and 1.62 V, each with the
+  passives of its locked corner,
+- sf and fs transistors at 0 C and 85 C and at 1.62 V and 1.98 V, with typical passives,
+- ss transistors with low res and cap (0 C, 1.62 V), and ff transistors with high res and
+  cap (85 C, 1.98 V).
+
+Each bench ran as ``signoff sim signoff/faltrim_cross.toml BENCH --corner CORNERS -j 2
+--samples 0``, with the twelve corners in one list. As in the sign-off run, the core is
+extracted from its layout (capacitance only), and the start-up, the distribution mirror and
+the bias generator are schematics. Every bench trims its die at 27 C and 1.8 V at the
+crossing's process and passives, then runs at the crossing's temperature and supply. The
+trim's own figure therefore depends on the process and the passives alone.
+
+Every figure meets the limit of the row that it stands for, so no crossing failed. The
+benches ran are trim, supply, loop, wake and release for the core and the start-up, gm and
+compliance for the distribution mirror, and whole for the macro. The stage bench and the
+other benches of the sign-off run were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - R error after trim (trim_r_error, within 1%)
+     - Core current over supply (core_supply, at most 2%)
+     - Loop gain (core_loop, at most 0.9)
+     - Wake to 1% (startup_zero, at most 20 us)
+     - Sense over pull-up (startup_release, at least 3)
+     - Kick leakage (startup_leak, at most 1 nA)
+     - All met
+   * - ss_0c_1v98 (ss, res and cap high, 0 C, 1.98 V)
+     - 51
+     - +0.173%
+     - 0.14%
+     - 0.54
+     - 1.48 us
+     - 10.9
+     - 0.0065 pA
+     - yes
+   * - ff_85c_1v62 (ff, res and cap low, 85 C, 1.62 V)
+     - 11
+     - −0.295%
+     - 0.19%
+     - 0.56
+     - 1.29 us
+     - 24.3
+     - 3.1 pA
+     - yes
+   * - sf_0c_1v62 (sf, typical passives, 0 C, 1.62 V)
+     - 32
+     - +0.012%
+     - 0.18%
+     - 0.54
+     - 1.52 us
+     - 26.0
+     - 0.036 pA
+     - yes
+   * - sf_0c_1v98 (sf, typical passives, 0 C, 1.98 V)
+     - 32
+     - +0.012%
+     - 0.18%
+     - 0.54
+     - 0.87 us
+     - 10.4
+     - 0.042 pA
+     - yes
+   * - sf_85c_1v62 (sf, typical passives, 85 C, 1.62 V)
+     - 32
+     - +0.012%
+     - 0.14%
+     - 0.55
+     - 1.00 us
+     - 27.6
+     - 4.6 pA
+     - yes
+   * - sf_85c_1v98 (sf, typical passives, 85 C, 1.98 V)
+     - 32
+     - +0.012%
+     - 0.14%
+     - 0.55
+     - 0.96 us
+     - 12.6
+     - 5.1 pA
+     - yes
+   * - fs_0c_1v62 (fs, typical passives, 0 C, 1.62 V)
+     - 32
+     - +0.003%
+     - 0.17%
+     - 0.56
+     - 1.53 us
+     - 23.2
+     - 0.0031 pA
+     - yes
+   * - fs_0c_1v98 (fs, typical passives, 0 C, 1.98 V)
+     - 32
+     - +0.003%
+     - 0.17%
+     - 0.56
+     - 1.17 us
+     - 10.3
+     - 0.0035 pA
+     - yes
+   * - fs_85c_1v62 (fs, typical passives, 85 C, 1.62 V)
+     - 32
+     - +0.003%
+     - 0.40%
+     - 0.56
+     - 1.42 us
+     - 25.4
+     - 0.7 pA
+     - yes
+   * - fs_85c_1v98 (fs, typical passives, 85 C, 1.98 V)
+     - 32
+     - +0.003%
+     - 0.39%
+     - 0.57
+     - 0.92 us
+     - 12.5
+     - 0.78 pA
+     - yes
+   * - ss_rc_low (ss, res and cap low, 0 C, 1.62 V)
+     - 6
+     - +0.193%
+     - 0.28%
+     - 0.54
+     - 1.70 us
+     - 26.3
+     - 0.0056 pA
+     - yes
+   * - ff_rc_high (ff, res and cap high, 85 C, 1.98 V)
+     - 57
+     - +0.061%
+     - 0.31%
+     - 0.56
+     - 1.02 us
+     - 11.5
+     - 3.4 pA
+     - yes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap-1 pair gm (gm_tap1, 180 uS to 220 uS)
+     - Tap-1 current (tap1_rated, tt only)
+     - Tap change from 0.55 V to 1.5 V (tap_compliance, at most 1%)
+     - Worst OTA gm error (function_corners, at most 10%)
+     - Least VDS − Vdsat in the OTAs (no row)
+     - All met
+   * - ss_0c_1v98
+     - 202.8 uS
+     - 35.94 uA
+     - 0.020%
+     - 1.44%
+     - +97 mV
+     - yes
+   * - ff_85c_1v62
+     - 198.1 uS
+     - 47.19 uA
+     - 0.038%
+     - 0.93%
+     - +59 mV
+     - yes
+   * - sf_0c_1v62
+     - 200.9 uS
+     - 34.82 uA
+     - 0.027%
+     - 0.47%
+     - +89 mV
+     - yes
+   * - sf_0c_1v98
+     - 203.3 uS
+     - 34.93 uA
+     - 0.028%
+     - 1.71%
+     - +88 mV
+     - yes
+   * - sf_85c_1v62
+     - 196.4 uS
+     - 41.02 uA
+     - 0.031%
+     - 1.82%
+     - +106 mV
+     - yes
+   * - sf_85c_1v98
+     - 197.7 uS
+     - 41.13 uA
+     - 0.031%
+     - 1.15%
+     - +105 mV
+     - yes
+   * - fs_0c_1v62
+     - 202.7 uS
+     - 41.69 uA
+     - 0.020%
+     - 1.38%
+     - +78 mV
+     - yes
+   * - fs_0c_1v98
+     - 203.9 uS
+     - 41.82 uA
+     - 0.020%
+     - 1.96%
+     - +77 mV
+     - yes
+   * - fs_85c_1v62
+     - 195.9 uS
+     - 49.09 uA
+     - 0.041%
+     - 2.34%
+     - −66 mV
+     - yes
+   * - fs_85c_1v98
+     - 197.8 uS
+     - 49.63 uA
+     - 0.043%
+     - 1.39%
+     - −67 mV
+     - yes
+   * - ss_rc_low
+     - 195.7 uS
+     - 35.66 uA
+     - 0.045%
+     - 2.15%
+     - +96 mV
+     - yes
+   * - ff_rc_high
+     - 201.5 uS
+     - 46.85 uA
+     - 0.050%
+     - 0.76%
+     - +1 mV
+     - yes
+
+Notes on these runs:
+
+- The tap-1 current moves from 34.8 uA (sf, 0 C) to 49.6 uA (fs, 85 C, 1.98 V), while the
+  tap-1 pair gm stays between 195.7 uS and 203.9 uS. tap1_rated holds the current on a
+  typical die at tt, 27 C and 1.8 V only, so it is not judged here.
+- The whole bench includes the bias generator, which is being redesigned, so its figures
+  will change when the new generator is in. At fs and 85 C the PMOS cascodes of the OTAs sit
+  up to 67 mV into triode at both supplies, with vcp at 0.236 V, and the worst gm error is
+  at most 2.34% there. No row judges that margin, and the stage
+  bench, which would show its effect on settling, was not run.
+- The compliance bench, a DC sweep with gmin stepping, took about 20 minutes for the twelve
+  corners on two cores. Each of the other benches took about 1.5 minutes or less.
+
+signoff runs no configuration without a binding row, so signoff/faltrim_cross.toml keeps
+trim_r_error at the two crossings of passives against transistors. They put the code
+nearest the ends of the array (6 and 57), where a narrower span or another R_target would
+run out of range first. The row takes about 10 s of CI.
