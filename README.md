@@ -75,6 +75,11 @@ caught: a drain strap on the wrong bus in the core fails LVS, a kick that holds 
 gates shut fails startup_zero, and a group of four M2 units left out of both the schematic
 and the layout script (LVS still matches) fails model_agreement at 12.6% to 12.9%.
 
+The crossed corners (ss and ff at the other supply end, sf and fs at both ends of temperature
+and supply, and passives crossed against transistors) have a configuration of their own,
+signoff/faltrim_cross.toml. Every short bench of the core, the start-up, the mirror and the
+whole macro met its row at each of them, as the datasheet's section Crossed corners lists.
+
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
 pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. In the CI run
 pinned to two cores below, the run of signoff/faltrim.toml took 21 minutes 39 seconds, of
