@@ -31,39 +31,51 @@ The core (faltrim_core with its trim array) is drawn. Every figure below comes f
 its layout (capacitance only) and the start-up, the distribution mirror and the bias
 generator as schematics. The two model rows compare the Verilog-A model, fitted in the same
 run, with those transistors. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
-the conditions of each.
+the conditions of each. The run ends in SIGNOFF OPEN: one project row, stage_swing, misses
+its limit at ff and 85 C and stands on [signoff/pending](signoff/pending).
 
 | Row | Limit | Result (core extracted) |
 |---|---|---|
 | trim_r_error | within ±1% | −0.33% to +0.27% over 10 samples at each corner |
-| gm_tap1 | 180 to 220 uS | 195.0 to 204.1 uS |
-| gm_tap1_temp (stretch) | 188 to 212 uS | 195.9 to 203.5 uS |
+| gm_tap1 | 180 to 220 uS | 190.9 to 200.9 uS |
+| gm_tap1_temp (stretch) | 188 to 212 uS | 191.7 to 200.4 uS |
 | ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.57% |
 | tap_compliance | at most 1% | 0.020% |
 | core_supply | at most 2% | 0.18% |
-| startup_time | at most 20 us | 1.09 us |
-| startup_zero | at most 20 us | 1.75 us |
+| startup_time | at most 20 us | 0.84 us |
+| startup_zero | at most 20 us | 1.40 us |
 | core_loop | at most 0.9 | 0.56 |
-| own_power | at most 180 uW | 82.1 uW |
-| function_typ | at most 10% | 1.00% |
-| function_corners | at most 10% | 1.00% |
+| own_power | at most 180 uW | 88.7 uW |
+| function_typ | at most 10% | 1.22% |
+| function_corners | at most 10% | 1.78% |
 | model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the core extracted) |
 
-The project adds rows of its own, all met in the same run:
+The project adds rows of its own:
 
 | Row | Limit | Result (core extracted) |
 |---|---|---|
 | tap1_rated | 40 uA within 3% at tt | 40.23 uA |
-| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 192.2 to 205.5 uS |
-| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.24% |
+| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 187.8 to 203.7 uS |
+| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.23% |
 | startup_release | sense over pull-up current at least 3 | 9.43 |
 | startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.028 pA |
-| stage_tau_match | four stage time constants within 5% | 0.009% (2.4% over ten samples at tt) |
-| stage_gain_error | gain-of-4 stage error under 1% | 0.83% at ff (0.39% over ten samples at tt) |
-| mode_isolation | at most 1% | 0.001% |
+| stage_tau_match | four stage time constants within 5%, every corner at 0 C, 27 C and 85 C | 0.012% (1.4% over ten samples at tt) |
+| stage_gain_error | gain-of-4 stage error under 1% at a 20 mV step, every corner at 0 C, 27 C and 85 C | 0.86% at ff, 85 C (0.55% over ten samples at tt) |
+| stage_swing | gain-of-4 stage error under 1% at 0.2 V differential output, every corner at 0 C, 27 C and 85 C | **1.033% at ff, 85 C, unmet** (0.63% at most elsewhere) |
+| stage_tau_temperature | each stage's time constant at 0 C and 85 C within 5% of its 27 C value on the same die | 3.26% at ff, 85 C |
+| wake_lines | vbn, vcn and vcp within 1% of final within 20 us of en rising, every corner at 0 C and 85 C | 4.32 us |
+| mode_isolation | at most 1% | 0.002% |
 | core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
-| trim_dnl | at most 0.5 LSB | 0.11 LSB |
-| model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.34% (model against the core extracted) |
+| trim_dnl | at most 0.5 LSB | 0.11 LSB (ten samples at tt) |
+| model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.42% (model against the core extracted) |
+
+stage_swing at ff and 85 C is the one row not met. Three recorded attempts at the generator
+and the bench OTA left it between 0.985% and 1.07%, and doc/design_notes.rst gives them. The
+remaining fix, gain-boosted cascodes in the bench OTA, is not built.
+
+`make window` sweeps the stage's large step at each corner and temperature and writes the
+largest differential output with under 1% gain error to
+[doc/window.rst](doc/window.rst), a record that is not part of CI.
 
 The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose run
 `signoff run signoff/faltrim_core.toml` ends in SIGNOFF PASS. It has no DRC error in the
@@ -80,8 +92,11 @@ and supply, and passives crossed against transistors) have a configuration of th
 signoff/faltrim_cross.toml. Every short bench of the core, the start-up, the mirror and the
 whole macro met its row at each of them, as the datasheet's section Crossed corners lists.
 
-R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It puts the tap-1
-pair at 202 uS and tap 1 at 40.2 uA at 27 C and 1.8 V on a typical die. In the CI run
+R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It was chosen to put
+the tap-1 pair at 202 uS at 27 C and 1.8 V on a typical die. Since the generator places the
+pair's drain from a Vdsat replica, the pair sits at a smaller VSD and reads 197.6 uS there
+(tap 1 at 40.2 uA), because the short pair's gm falls with its VSD. Every gm row is still
+met. Moving R_target about 2% lower would centre the drift again, and that is not done. In the CI run
 pinned to two cores below, the run of signoff/faltrim.toml took 21 minutes 39 seconds, of
 which the planted faults took 4 minutes 24 seconds.
 
@@ -134,6 +149,7 @@ make setup test
 | `make layout` | The GDS, then `signoff run` on the drawn core and on the whole macro with the core extracted |
 | `make layout-plot` | The layout plot doc/layout.png, from the GDS |
 | `make yield` | The trim-yield record doc/trim_yield.rst and its histogram, from the model over 10 000 dies a corner |
+| `make window` | The output-window record doc/window.rst, from the stage bench at five steps for each corner and temperature |
 
 CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
