@@ -102,17 +102,17 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
-     - 195.0 uS to 204.1 uS
+     - 190.9 uS to 200.9 uS
      - every corner, temperature and supply
      - extracted
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
-     - 195.9 uS to 203.5 uS
+     - 191.7 uS to 200.4 uS
      - every corner and temperature, 1.8 V
      - extracted
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
-     - 192.2 uS to 205.5 uS
+     - 187.8 uS to 203.7 uS
      - ten samples at each corner, 0 C and 85 C
      - extracted
    * - Tap-1 current on a typical die
@@ -132,17 +132,22 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Core current change over supply
      - at most 2%
-     - 0.18% (0.24% with mismatch)
+     - 0.18% (0.23% with mismatch)
      - worst corner (ff), and ten samples at each corner at 0 C and 85 C
      - extracted
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
-     - 1.09 us
+     - 0.84 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Wake from power-down, to 1%
      - at most 20 us
-     - 1.75 us
+     - 1.40 us
+     - worst of 0 C and 85 C at every corner
+     - extracted
+   * - Wake of vbn, vcn and vcp from power-down, to 1%
+     - at most 20 us
+     - 4.32 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Start-up sense current over pull-up current
@@ -167,23 +172,33 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Own consumption, taps excluded
      - at most 180 uW
-     - 82.1 uW
+     - 88.7 uW
      - tt
      - extracted
    * - Worst gm error of the four OTA pairs
      - at most 10%
-     - 1.00% at tt, 0.54% at ss, 0.42% at ff
+     - 1.22% at tt, 1.78% at ss, 1.74% at ff
      - power-up from a 1 us ramp with an OTA at each tap
      - extracted
    * - Spread of the four stages' settling time constants
      - at most 5%
-     - 0.009% (2.4% with mismatch)
-     - every corner, and ten samples at tt
+     - 0.012% (1.4% with mismatch)
+     - every corner at 0 C, 27 C and 85 C, and ten samples at tt
      - extracted
-   * - Gain error of the gain-of-4 stages
+   * - Gain error of the gain-of-4 stages, 20 mV step
      - at most 1%
-     - 0.27% at tt, 0.20% at ss, 0.83% at ff (0.39% with mismatch)
-     - every corner, and ten samples at tt
+     - 0.86% at ff, 85 C, 0.57% at most elsewhere (0.55% with mismatch)
+     - every corner at 0 C, 27 C and 85 C, and ten samples at tt
+     - extracted
+   * - Gain error of the gain-of-4 stages, 0.2 V differential output
+     - at most 1%
+     - **1.033% at ff, 85 C, not met**, 0.63% at most elsewhere
+     - every corner at 0 C, 27 C and 85 C
+     - extracted
+   * - Stage time constant at 0 C and 85 C against 27 C on the same die
+     - within 5%
+     - 3.26% at ff, 85 C, 1.7% at most elsewhere
+     - every corner
      - extracted
    * - Trim array DNL
      - at most 0.5 LSB
@@ -197,20 +212,46 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - model against extracted
    * - Model tap-1 pair gm against the transistors
      - within 2%
-     - 0.29% at tt, 0.17% at ss, 0.34% at ff
+     - 0.40% at tt, 0.31% at ss, 0.42% at ff
      - die trimmed at 27 C, read at 0 C and 85 C
      - model against extracted
 
-At tt the whole bench reads vbn = 0.456 V, vcn = 0.785 V and vcp = 0.290 V, and the smallest
-VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.102 V (0.059 V at ff).
+At tt the whole bench reads vbn = 0.477 V, vcn = 0.731 V and vcp = 0.358 V, and the smallest
+VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.061 V at every corner.
+That device is the NMOS load, which the generator holds about 60 mV over its Vdsat by design.
 
 Each stage bench runs the tap's OTA as a fully differential gain-of-4 switched-capacitor
 stage. Per slice the stage samples on 400 fF, amplifies with 100 fF and drives 200 fF a side,
 so everything scales 4, 2, 1 and 1 with the tap. The capacitors are kit MIM units and the
-switches nfet_01v8, and two-phase clocks with 1 ns edges come through 100 Ohm. A 20 mV
-differential step of either sign is sampled and amplified, and the settling time constant is
-fitted to the error in the amplify phase. It reads 29.6 ns at tt, 33.8 ns at ss and 37.1 ns
-at ff in all four stages. The stage's noise is not quoted.
+switches nfet_01v8, and two-phase clocks of 0.8 us with 1 ns edges come through 100 Ohm, so
+each phase is about ten time constants of the slowest stage. Two cycles sample a 20 mV
+differential step of either sign and two a 50 mV step, which gives 0.2 V of differential
+output. The settling time constant is fitted to the error in the 20 mV amplify phases. It
+reads 28.2 ns at tt, 33.6 ns at ss and 24.1 ns at ff in all four stages. At 0 C and 85 C the
+bench also runs the same die at 27 C in its own session and gives each stage's drift. The
+stage's noise is not quoted.
+
+Output window
+-------------
+
+The generator places each OTA's stack for the widest output window. A triode device whose
+drop follows a replica cascode's overdrive sets the pair's drain about 120 mV over the pair's
+Vdsat, a wider MB1 sets the loads' drains about 60 mV over theirs, and vbn sits between two
+followers that mark the window's top (vcp plus a PMOS threshold) and bottom (vcn less an NMOS
+threshold). The outputs then sit at 0.54 V at ss and 0.39 V at ff, and follow the window as
+it moves with the PMOS pair's source. The OTA's NMOS cascode is 27 um by 1 um, which keeps
+the pole at the loads' drains far enough from the stage's crossover that the stage's time
+constant moves 3.3% at most from 27 C to 85 C.
+
+At ff and 85 C the stage misses its 1% gain error at 0.2 V of differential output by a
+little (1.033%). The bench OTA has too little gain there, and gain-boosted cascodes, which
+are not built, would be the fix. ``make window`` sweeps the large step at each corner and
+temperature and writes the largest differential output with under 1% gain error to
+doc/window.rst.
+
+With the window placed, a 50 mV step kicks vcp by 7 mV to 13 mV and vcn by about 1 mV, and
+both settle within the amplify phase. These figures come from a run of the stage bench with
+the lines saved, on the schematic core, and are not part of CI.
 
 .. image:: gm_tap1_temperature.png
 
@@ -218,7 +259,7 @@ at ff in all four stages. The stage's noise is not quoted.
 
 .. image:: stage_settling.png
 
-The three plots are drawn by ``doc/plot_datasheet.py`` from the output of the run above.
+The plots are drawn by ``doc/plot_datasheet.py`` (``make plots``) from the output of the run above.
 
 Trim procedure
 --------------
@@ -234,8 +275,10 @@ meter. Each test pin carries up to 50 pF of tester capacitance.
 #. Reject the die if the residual (R - R_target) / R_target exceeds 0.47%, which is half of
    the largest step (0.79%) plus 0.1 step for unit mismatch, at any final code.
 
-R_target is 11 240 ohm for every die. It was chosen at tt so that the tap-1 pair reads
-202 uS at 27 C and 1.8 V, which centres the resistor's drift between 0 C and 85 C. A typical
+R_target is 11 240 ohm for every die. It was chosen at tt so that the tap-1 pair read
+202 uS at 27 C and 1.8 V, which centred the resistor's drift between 0 C and 85 C. With the
+pair's drain now placed by the generator's Vdsat replica the pair reads 197.6 uS there, and
+R_target has not been moved. A typical
 die trims to code 32, a slow die with high resistance near 51, and a fast die with low
 resistance near 11.
 

@@ -67,16 +67,17 @@ def printed_figure(log, name):
 
 
 def stage_settling(folder, output):
-    """Plot the differential output of the four stages in one amplify phase at tt."""
-    start = printed_figure(Path(folder) / "command.log", "positive_amplify_start")
-    data = np.loadtxt(Path(folder) / "stage.txt")
-    window = (data[:, 0] >= start - 20e-9) & (data[:, 0] <= start + 300e-9)
+    """Plot stage 1's differential output in the amplify phases of both steps at tt, 27 C and ff, 85 C."""
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for stage, style in zip(range(1, 5), ("-", "--", "-.", ":")):
-        axes.plot((data[window, 0] - start) * 1e9, data[window, 2 * stage] * 1e3, style,
-                  label=f"stage {stage}")
-    finish(figure, axes, ("Time after the amplify phase starts (ns)", "Differential output (mV)"),
-           "Gain-of-4 stages at tt, 20 mV step, core extracted", "lower right", output)
+    for run, corner, label in (("tt_temp_27", "tt", "tt, 27 C"), ("ff_temp_85", "ff", "ff, 85 C")):
+        data = np.loadtxt(Path(folder) / run / "stage.txt")
+        for step, style in (("small", ":"), ("large", "-")):
+            start = printed_figure(Path(folder) / run / "command.log", f"{step}_positive_amplify_start")
+            window = (data[:, 0] >= start - 20e-9) & (data[:, 0] <= start + 390e-9)
+            axes.plot((data[window, 0] - start) * 1e9, data[window, 2] * 1e3, style, color=COLOURS[corner],
+                      label=f"{label}, {'20' if step == 'small' else '50'} mV step")
+    finish(figure, axes, ("Time after the amplify phase starts (ns)", "Stage 1 differential output (mV)"),
+           "Gain-of-4 stage 1, core extracted", "lower right", output)
 
 
 def model_agreement(folder, output):
@@ -102,7 +103,7 @@ def main():
     run = Path(arguments.run)
     gm_over_temperature(run / "spec" / "values.csv", Path(arguments.out) / "gm_tap1_temperature.png")
     wake_current(run / "spec" / "wake", Path(arguments.out) / "wake_current.png")
-    stage_settling(run / "spec" / "stage" / "tt", Path(arguments.out) / "stage_settling.png")
+    stage_settling(run / "spec" / "stage", Path(arguments.out) / "stage_settling.png")
     model_agreement(run / "spec" / "model", Path(arguments.out) / "model_agreement.png")
 
 
