@@ -22,9 +22,10 @@ XMinn4 dp vinn tail tail sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551
 * The short pair's output resistance is low, so the differential gain rests on these. L = 2.5
 * and W/L = 20 keep gm/gds high with only 0.3 V across them at ff, 85 C. W = 80 um at L = 3 um
 * gained 0.2% of stage gain but put a pole near 17 MHz on the pair's drain, and the stage then
-* settled as two poles. The replica cascode in the generator holds the same density.
-XMcasp voutp vcp dp dp sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMcasn voutn vcp dn dn sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* settled as two poles. The replica cascode in the generator holds the same density. Each
+* gate is driven by its booster below, not by vcp.
+XMcasp voutp gcp dp dp sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMcasn voutn gcn dn dn sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * NMOS CASCODES
 * L = 1 keeps the capacitance on lp and ln small. The pole there sat near the stage's crossover
@@ -61,6 +62,38 @@ XMcmrefl cmrs cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 * The sense sides sink into a matched diode, so both sides of each pair see the same VDS.
 XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMcmsensel cmss cms vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* PMOS CASCODE BOOSTERS
+* Near its edge a cascode's gm/gds does not grow with its length, so at ff, 85 C the plain
+* cascodes left the 0.2 V swing at 1.03% of gain error. Each PMOS cascode's gate is driven by
+* a booster that holds its pair's drain at refp. refp is vcp plus the VSG of a replica
+* cascode at the cascodes' density (2 uA at W/L = 8), which is where the generator's replica
+* puts the pairs' drains.
+XMbrc vss vcp refp refp sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMbrs refp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The drains and refp sit too high for a PMOS input pair, so low-threshold NMOS followers at
+* 2 uA drop all three by the same VGS first. Their sinks are short, so they stay saturated
+* with the followers' sources near 0.16 V at fs, 85 C.
+XMbfb fb itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMbfd fb fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfr vdd refp sr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbsr sr fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfp vdd dp sp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbsp sp fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfn vdd dn sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbsn sn fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each booster is a PMOS pair at 5 uA into a low-threshold NMOS mirror, whose diode then sits
+* near the booster's output, so its systematic offset stays under 10 mV but at fs, 85 C.
+XMbtp btp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMbip1 bdp sr btp btp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbip2 gcp sp btp btp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMblp1 bdp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMblp2 gcp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbtn btn itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMbin1 bdn sr btn btn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbin2 gcn sn btn btn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbln1 bdn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbln2 gcn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends ota_slice
 
