@@ -1,4 +1,4 @@
-.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn
+.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn
 
 * TAIL
 * W/L = 7.5 at 10 uA puts itap at 0.80 V at ss, 0 C, 1.62 V and 1.42 V at ff, 85 C, 1.98 V.
@@ -98,20 +98,21 @@ XMbln2 gcn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=3
 .ends ota_slice
 
 * SCALED OTAS
-* Slices in parallel share every node, so each unit stays its own instance.
+* Slices in parallel share every node, so each unit stays its own instance. The boosters of an
+* OTA's slices then act as one booster, so their offsets do not pull against each other.
 
 .subckt ota_x1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
 .ends ota_x1
 
 .subckt ota_x2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
 .ends ota_x2
 
 .subckt ota_x4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
-Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
-Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
 .ends ota_x4

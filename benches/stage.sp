@@ -168,8 +168,11 @@ foreach name small_positive small_negative large_positive large_negative
 end
 
 * RUN AT THE ROW'S TEMPERATURE, THEN AT 27 C ON THE SAME DIE
+* A 5 ns step limit still gives about 18 points between 30% and 1% of the step. At tt it
+* moved the gain error by 0.014 points and the time constant by 0.5% against a 2 ns limit,
+* in 55% of the time.
 echo "compare_27 = $&compare_27"
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 5n
 let input1 = v(in1p) - v(in1n)
 let output1 = v(out1p) - v(out1n)
 let input2 = v(in2p) - v(in2n)
@@ -181,7 +184,7 @@ let output4 = v(out4p) - v(out4n)
 wrdata stage.txt input1 output1 input2 output2 input3 output3 input4 output4
 if compare_27 = 1
   option temp=27
-  tran 1n $&tstop 0 2n
+  tran 1n $&tstop 0 5n
   let input1 = v(in1p) - v(in1n)
   let output1 = v(out1p) - v(out1n)
   let input2 = v(in2p) - v(in2n)

@@ -58,7 +58,8 @@ Ports
        at tt, 27 C and 1.8 V), rated from 0.55 V to 1.5 V
    * - vbn, vcn, vcp
      - analog out
-     - OTA output common-mode reference, NMOS cascode gate and PMOS cascode gate
+     - OTA output common-mode reference, NMOS cascode gate and PMOS cascode gate (in a
+       boosted OTA, the gate of the replica cascode that sets the boosters' reference)
 
 Every input except tmode must be driven by the chip. Only tmode has a pull-down. An open
 vcmi floats the gates of the pair replica and leaves vcp undefined, and an open en or trim
@@ -243,15 +244,18 @@ it moves with the PMOS pair's source. The OTA's NMOS cascode is 27 um by 1 um, w
 the pole at the loads' drains far enough from the stage's crossover that the stage's time
 constant moves 3.3% at most from 27 C to 85 C.
 
-At ff and 85 C the stage misses its 1% gain error at 0.2 V of differential output by a
-little (1.033%). The bench OTA has too little gain there, and gain-boosted cascodes, which
-are not built, would be the fix. ``make window`` sweeps the large step at each corner and
-temperature and writes the largest differential output with under 1% gain error to
-doc/window.rst.
+Near its edge a cascode's gm/gds does not grow with its length, so a plain telescopic OTA
+left the 0.2 V swing at ff, 85 C just over 1% of gain error. The bench OTA, which stands for
+the ADC's amplifier, therefore boosts its PMOS cascodes. In each slice a replica cascode at
+the cascodes' density sets refp at vcp plus the cascodes' VSG, which is where the generator's
+replica puts the pairs' drains, and two boosters (a PMOS pair behind low-threshold NMOS
+followers) hold the drains there. The NMOS cascodes take vcn directly. ``make window``
+sweeps the large step at each corner and temperature and writes the largest differential
+output with under 1% gain error to doc/window.rst.
 
-With the window placed, a 50 mV step kicks vcp by 7 mV to 13 mV and vcn by about 1 mV, and
-both settle within the amplify phase. These figures come from a run of the stage bench with
-the lines saved, on the schematic core, and are not part of CI.
+With the window placed and the cascodes boosted, a 50 mV step kicks vcp by 0.5 mV to 3.5 mV
+and vcn by about 1 mV, and both settle within the amplify phase. These figures come from a
+run of the stage bench with the lines saved, on the schematic core, and are not part of CI.
 
 .. image:: gm_tap1_temperature.png
 

@@ -196,10 +196,10 @@ Time constant rose with temperature
    PMOS cascodes (30 um by 1.5 um) slowed the stage by 19% instead.
 
 Gain ran out at ff and 85 C
-   At ff, 85 C the 50 mV step's gain error stays near 1% whatever the placement, 1.033% in the
-   design as it stands. Every millivolt given to one device's margin is taken from another,
-   and near its edge a cascode's gm/gds does not grow with length (27 at 85 mV for both
-   L = 2.5 um and 4 um). The three attempts are kept on the pending list:
+   At ff, 85 C the 50 mV step's gain error stayed near 1% whatever the placement. Every
+   millivolt given to one device's margin is taken from another, and near its edge a
+   cascode's gm/gds does not grow with length (27 at 85 mV for both L = 2.5 um and 4 um).
+   Three attempts without boosting fell short:
 
    - the window placed by the new generator around the first OTA: 1.003%, with a time
      constant drift of 6.4%;
@@ -208,9 +208,26 @@ Gain ran out at ff and 85 C
      constant could be fitted; loads of 60 um by 3 um read 0.995% but put about 3 pF on the
      common-mode loop's node, where L = 2 um loads had already cost that loop its margin;
    - the short NMOS cascode with the loads' margin and the common mode swept by ±20 mV: 0.985%
-     to 1.07%.
+     to 1.07% (1.033% in ``signoff sim`` at ff, 85 C).
 
-   Gain-boosted cascodes are the fix that remains. They are not built.
+   Ideal boosters of gain 20 on the PMOS cascodes alone brought the error to 0.37%, on the
+   NMOS cascodes alone to 0.71%. Each PMOS cascode's gate is now driven by a booster that holds
+   its pair's drain at a replica level, which gives 0.38% at ff, 85 C.
+
+Booster held the pair in triode
+   The first booster's reference replica ran at half the cascodes' current density, so it
+   held the pairs' drains 0.2 V high and the pairs in triode. The replica is now W/L = 8 at
+   2 uA, the cascodes' density, and the reference sits within 1 mV of the generator's
+   replica drain at every corner.
+
+Booster railed at the hot corners
+   With plain NMOS followers (4 um by 1 um) and a plain NMOS mirror (2 um by 2 um), the
+   followers dropped the drains to 0.11 V at ff, 85 C, their sinks left saturation, and the
+   mirror's diode needed 0.67 V against the input pair's tail at 0.73 V. The booster railed
+   and held the drains 0.2 V above their reference at fs, 85 C, worse than no booster. The
+   followers and the mirror are now low-threshold devices, and the sinks are short. The
+   drains then sit within 8 mV of the reference at every locked corner, and 52 mV above it at
+   fs, 85 C, where the stage's time constant still drifts 8.2% from 27 C.
 
 Stage not running after four cycles at ss
    With the clock at 0.8 us, four cycles (3.2 us) before the first measured one left the stage
@@ -218,10 +235,12 @@ Stage not running after four cycles at ss
    to start there. The bench now runs six cycles first.
 
 Kick on the shared lines
-   At the 50 mV step the lines now move by 7 to 13 mV (vcp) and about 1 mV (vcn) at tt, ss
-   and ff, against 113 mV to 220 mV and 32 mV to 71 mV with the old window, because no OTA
-   side leaves saturation. Both are within 0.5 mV of their amplify-phase level 223 ns into
-   the 390 ns phase at ff, so the lines stay shared and unbuffered.
+   At the 50 mV step the lines moved by 7 to 13 mV (vcp) and about 1 mV (vcn) at tt, ss and
+   ff once the window was placed, against 113 mV to 220 mV and 32 mV to 71 mV with the old
+   window, because no OTA side leaves saturation. With the boosters vcp drives only the
+   replica cascodes' gates, and it moves by 0.5 mV to 3.5 mV. Both lines are within 0.5 mV of
+   their amplify-phase level 207 ns into the 390 ns phase at ff, 85 C, so they stay shared
+   and unbuffered.
 
 Drawn core
 ----------

@@ -12,8 +12,9 @@ for the output window and the drawn macro.
 Each case below is one that held for the design as it stood. The table keeps its failing case,
 its severity, the fix that the design carries and the test or run that covers it now. Where no
 run covers a case yet, the row says so and the part stands on the pending list. The fixes for
-R22 to R25 and R30 to R34 are being made in the bias generator and the stage bench, so their
-rows give the fix to be made and the row that is to cover it.
+R22 to R25 and R30 to R34 were made in the bias generator, the stage bench and the bench OTA,
+and their figures come from the run ``signoff run signoff/faltrim.toml`` with the core
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -212,24 +213,33 @@ rows give the fix to be made and the row that is to cover it.
        0.08 V. The NMOS cascode leaves saturation first, because the generator spends about
        0.28 V of the stack on excess margin.
      - Serious
-     - Place the stack for the window. Set the pair's VSD from a Vdsat replica near
-       Vdsat + 50 mV, cut the loads' margin to about 50 mV, and refer the output common mode
-       to the middle of the window.
-     - Covered by stage_swing (new row).
+     - The generator places the stack for the window. A triode Vdsat replica sets the pair's
+       VSD about 120 mV over its Vdsat, a wider MB1 holds the loads about 60 mV over theirs,
+       and vbn sits between followers that mark the window's top and bottom. The bench OTA's
+       PMOS cascodes are boosted (R30).
+     - stage_swing, the 50 mV step (0.2 V of differential output) at every corner at 0 C,
+       27 C and 85 C. ``make window`` records the largest output with 1% gain error at each
+       corner and temperature.
    * - R23
      - Stage 1's time constant reads 29.5 ns at tt and 27 C but 38.0 ns on the same die at
        85 C and 37.2 ns at ff, while the pair's gm holds, and stage_tau_match compares the
        stages at one corner only.
      - Serious
-     - As R22, then trace the 2 to 3 ns that raising vbn does not explain.
-     - Covered by stage_tau_temperature (new row).
+     - As R22. The rest was the pole that the NMOS cascode's gate capacitance puts on the
+       loads' drains, whose frequency falls at 85 C, and the pair's own gm, which falls 1.5%
+       to 2.5% with the resistor's temperature coefficient. The NMOS cascode is now 27 um by
+       1 um (design notes, Time constant rose with temperature).
+     - stage_tau_temperature, each stage at 0 C and 85 C against 27 C on the same die at
+       every corner.
    * - R24
      - At the held-out crossed corners the stage's gain error reads 3.40% at fs and 85 C and
        1.25% at ff with high passives, and the PMOS cascodes of OTAs 3 and 4 sit 34 mV inside
        triode at fs.
      - Serious
-     - As R22.
-     - Covered by the crossing configuration signoff/faltrim_cross.toml.
+     - As R22 and R30.
+     - The stage rows at fs, 85 C and 1.98 V and at ff, 85 C and 1.62 V in the crossing
+       configuration signoff/faltrim_cross.toml. The time-constant drift at fs, 85 C still
+       misses 5% and stands on the pending list.
    * - R25
      - vcp and vcn settle with time constants of 160 to 330 ns against the stage's 30 to
        37 ns, and a 0.59 V output swing kicks vcp by up to 220 mV, so settling to 0.1% takes
@@ -238,8 +248,10 @@ rows give the fix to be made and the row that is to cover it.
      - Fix the window first and measure the kick again. If the lines still do not settle
        within the amplify phase, give each stage its own line or buffer vcp and vcn, and check
        the wake time afterwards.
-     - Covered by wake_lines (new row), and by the stage rows clocked at about ten time
-       constants a phase, where a kick that has not settled shows as gain error.
+     - With the window placed and the PMOS cascodes boosted, a 50 mV step kicks vcp by 0.5 mV
+       to 3.5 mV and vcn by about 1 mV, settled within the amplify phase (design notes, Kick
+       on the shared lines), so the lines stay shared. Covered by the stage rows clocked at
+       about ten time constants a phase, and by wake_lines.
    * - R26
      - The core's M2 wells lie 18.7 um to 65 um from the nearest substrate tie, and the pair
        array and the resistor row reach 102 um and 96 um. The extraction ties the substrate to
@@ -282,7 +294,9 @@ rows give the fix to be made and the row that is to cover it.
      - The budget carries a gain line, Aβ at least 100 at the peaks of the rated swing at
        every corner, and the bench OTA may take longer or gain-boosted cascodes, with its pair
        kept at M1's W/L per unit current.
-     - Covered by stage_gain_error and stage_swing (new row) at every corner and temperature.
+     - The bench OTA's PMOS cascodes are boosted. Without boosting, three attempts left the
+       0.2 V swing at ff, 85 C between 0.985% and 1.07% (design notes, Gain ran out at ff and
+       85 C). Covered by stage_gain_error and stage_swing at every corner and temperature.
    * - R31
      - At fs, 85 C and 1.98 V the window is 0.312 V single-ended, so 0.3 V of differential
        output leaves 6 mV over the cascodes' Vdsat, and the window's centre moves from 0.59 V
@@ -291,8 +305,8 @@ rows give the fix to be made and the row that is to cover it.
      - The gating swing is 0.2 V differential, the datasheet reports the largest swing with
        1% gain error at each corner and temperature, and the common-mode reference comes from
        both the PMOS replica and an NMOS stack.
-     - Covered by stage_swing (new row), and the stage row at fs in the crossing
-       configuration signoff/faltrim_cross.toml.
+     - stage_swing, ``make window`` (doc/window.rst), and the stage rows at fs in the
+       crossing configuration signoff/faltrim_cross.toml.
    * - R32
      - The stage runs, the crossing configuration, the compliance DC sweeps and the drawn
        configurations would take CI past 60 minutes on two cores.
@@ -310,7 +324,8 @@ rows give the fix to be made and the row that is to cover it.
      - The stage command at 0 C or 85 C also simulates 27 C on the same die in its own
        session and prints the drift, and the crossing configuration runs the stage at fs,
        85 C and 1.98 V.
-     - Covered by stage_tau_temperature (new row).
+     - stage_tau_temperature. Its post function checks in the log that the second analysis
+       ran at 27 C.
    * - R34
      - Decoupling vcp and vcn would need about 33 pF, some 16,000 um² of MIM against a band
        of 8,550 um² that already holds the mirror, and startup_zero reads only the core
@@ -318,5 +333,5 @@ rows give the fix to be made and the row that is to cover it.
      - Serious
      - Fix the window first and measure the kick again. If the lines still do not settle
        within the amplify phase, give each stage its own line or buffer vcp and vcn.
-     - Covered by wake_lines (new row), and the stage rows at an amplify phase of about ten
-       time constants.
+     - wake_lines, every corner at 0 C and 85 C, and the stage rows at an amplify phase of
+       about ten time constants. The kick no longer needs a line per stage (R25).

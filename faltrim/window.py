@@ -111,7 +111,9 @@ def write_record(path, results):
     for corner, temperature, code, _, errors in results:
         lines += [f"   * - {corner}", f"     - {temperature} C", f"     - {code}"]
         lines += [f"     - {error:.3f}%" for error in errors]
-        lines.append(f"     - {largest_output(STEPS, errors):.2f} V")
+        largest = largest_output(STEPS, errors)
+        more = " or more" if errors[-1] < GAIN_ERROR_LIMIT else ""
+        lines.append(f"     - {largest:.2f} V{more}")
     lines += ["", "Gain errors are of the worst of the four stages.", ""]
     Path(path).write_text("\n".join(lines))
 
