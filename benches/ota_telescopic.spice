@@ -1,4 +1,4 @@
-.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn
+.subckt ota_slice vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn
 
 * TAIL
 * W/L = 7.5 at 10 uA puts itap at 0.80 V at ss, 0 C, 1.62 V and 1.42 V at ff, 85 C, 1.98 V.
@@ -63,56 +63,65 @@ XMcmrefl cmrs cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 XMcmsensec cms vcn cmss vss sky130_fd_pr__nfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMcmsensel cmss cms vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+.ends ota_slice
+
+.subckt ota_booster vdd vss itap vcp dp dn gcp gcn params: slices=1
+
 * PMOS CASCODE BOOSTERS
+* One booster serves every slice of an OTA, its widths scaled with the slices.
 * Near its edge a cascode's gm/gds does not grow with its length, so at ff, 85 C the plain
 * cascodes left the 0.2 V swing at 1.03% of gain error. Each PMOS cascode's gate is driven by
 * a booster that holds its pair's drain at refp. refp is vcp plus the VSG of a replica
 * cascode at the cascodes' density (2 uA at W/L = 8), which is where the generator's replica
 * puts the pairs' drains.
-XMbrc vss vcp refp refp sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMbrs refp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMbrc vss vcp refp refp sky130_fd_pr__pfet_01v8_lvt w={20*slices} l=2.5 ad={5.8*slices} as={5.8*slices} pd={40*slices+0.58} ps={40*slices+0.58}
+XMbrs refp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w={12*slices} l=8 ad={3.48*slices} as={3.48*slices} pd={24*slices+0.58} ps={24*slices+0.58}
 * The drains and refp sit too high for a PMOS input pair, so low-threshold NMOS followers at
 * 2 uA drop all three by the same VGS first. Their sinks are short, so they stay saturated
 * with the followers' sources near 0.16 V at fs, 85 C.
-XMbfb fb itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMbfd fb fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbfr vdd refp sr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMbsr sr fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbfp vdd dp sp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMbsp sp fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbfn vdd dn sn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMbsn sn fb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbfb fb itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w={12*slices} l=8 ad={3.48*slices} as={3.48*slices} pd={24*slices+0.58} ps={24*slices+0.58}
+XMbfd fb fb vss vss sky130_fd_pr__nfet_01v8 w={4*slices} l=2 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbfr vdd refp sr vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=1 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMbsr sr fb vss vss sky130_fd_pr__nfet_01v8 w={4*slices} l=2 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbfp vdd dp sp vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=1 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMbsp sp fb vss vss sky130_fd_pr__nfet_01v8 w={4*slices} l=2 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbfn vdd dn sn vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=1 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMbsn sn fb vss vss sky130_fd_pr__nfet_01v8 w={4*slices} l=2 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
 * Each booster is a PMOS pair at 5 uA into a low-threshold NMOS mirror, whose diode then sits
 * near the booster's output, so its systematic offset stays under 10 mV but at fs, 85 C.
-XMbtp btp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMbip1 bdp sr btp btp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbip2 gcp sp btp btp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMblp1 bdp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMblp2 gcp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMbtn btn itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMbin1 bdn sr btn btn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbin2 gcn sn btn btn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbln1 bdn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMbln2 gcn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMbtp btp itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w={30*slices} l=8 ad={8.7*slices} as={8.7*slices} pd={60*slices+0.58} ps={60*slices+0.58}
+XMbip1 bdp sr btp btp sky130_fd_pr__pfet_01v8_lvt w={4*slices} l=1 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbip2 gcp sp btp btp sky130_fd_pr__pfet_01v8_lvt w={4*slices} l=1 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMblp1 bdp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=2 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMblp2 gcp bdp vss vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=2 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMbtn btn itap vdd vdd sky130_fd_pr__pfet_01v8_lvt w={30*slices} l=8 ad={8.7*slices} as={8.7*slices} pd={60*slices+0.58} ps={60*slices+0.58}
+XMbin1 bdn sr btn btn sky130_fd_pr__pfet_01v8_lvt w={4*slices} l=1 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbin2 gcn sn btn btn sky130_fd_pr__pfet_01v8_lvt w={4*slices} l=1 ad={1.16*slices} as={1.16*slices} pd={8*slices+0.58} ps={8*slices+0.58}
+XMbln1 bdn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=2 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
+XMbln2 gcn bdn vss vss sky130_fd_pr__nfet_01v8_lvt w={16*slices} l=2 ad={4.64*slices} as={4.64*slices} pd={32*slices+0.58} ps={32*slices+0.58}
 
-.ends ota_slice
+.ends ota_booster
 
 * SCALED OTAS
-* Slices in parallel share every node, so each unit stays its own instance. The boosters of an
-* OTA's slices then act as one booster, so their offsets do not pull against each other.
+* Slices in parallel share every node, so each unit stays its own instance. Each OTA has one
+* booster scaled to its slices, because boosters of their own in each slice pulled against
+* each other through their offsets and the stage no longer settled as one pole.
 
 .subckt ota_x1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xb vdd vss itap vcp dp dn gcp gcn ota_booster slices=1
 .ends ota_x1
 
 .subckt ota_x2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xb vdd vss itap vcp dp dn gcp gcn ota_booster slices=2
 .ends ota_x2
 
 .subckt ota_x4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp
-Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
-Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
-Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
-Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn refp fb sr sp sn btp btn bdp bdn gcp gcn ota_slice
+Xs1 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xs2 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xs3 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xs4 vdd vss itap vinp vinn voutp voutn vbn vcn vcp tail dp dn lp ln cmfb cms cmrs cmss cmtailp cmtailn gcp gcn ota_slice
+Xb vdd vss itap vcp dp dn gcp gcn ota_booster slices=4
 .ends ota_x4
