@@ -103,17 +103,17 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
-     - 190.9 uS to 200.9 uS
+     - 190.7 uS to 200.8 uS
      - every corner, temperature and supply
      - extracted
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
-     - 191.7 uS to 200.4 uS
+     - 191.6 uS to 200.2 uS
      - every corner and temperature, 1.8 V
      - extracted
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
-     - 187.8 uS to 203.7 uS
+     - 187.0 uS to 203.5 uS
      - ten samples at each corner, 0 C and 85 C
      - extracted
    * - Tap-1 current on a typical die
@@ -138,17 +138,17 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
-     - 0.84 us
+     - 1.14 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Wake from power-down, to 1%
      - at most 20 us
-     - 1.40 us
+     - 1.29 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Wake of vbn, vcn and vcp from power-down, to 1%
      - at most 20 us
-     - 4.32 us
+     - 1.91 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Start-up sense current over pull-up current
@@ -178,27 +178,27 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Worst gm error of the four OTA pairs
      - at most 10%
-     - 1.22% at tt, 1.78% at ss, 1.74% at ff
+     - 1.28% at tt, 1.82% at ss, 1.87% at ff
      - power-up from a 1 us ramp with an OTA at each tap
      - extracted
    * - Spread of the four stages' settling time constants
      - at most 5%
-     - 0.012% (1.4% with mismatch)
+     - 0.20% (1.3% with mismatch)
      - every corner at 0 C, 27 C and 85 C, and ten samples at tt
      - extracted
    * - Gain error of the gain-of-4 stages, 20 mV step
      - at most 1%
-     - 0.86% at ff, 85 C, 0.57% at most elsewhere (0.55% with mismatch)
+     - 0.31% at ff, 85 C, 0.29% at most elsewhere (0.36% with mismatch)
      - every corner at 0 C, 27 C and 85 C, and ten samples at tt
      - extracted
    * - Gain error of the gain-of-4 stages, 0.2 V differential output
      - at most 1%
-     - **1.033% at ff, 85 C, not met**, 0.63% at most elsewhere
+     - 0.38% at ff, 85 C, 0.30% at most elsewhere
      - every corner at 0 C, 27 C and 85 C
      - extracted
    * - Stage time constant at 0 C and 85 C against 27 C on the same die
      - within 5%
-     - 3.26% at ff, 85 C, 1.7% at most elsewhere
+     - 3.10% at ff, 85 C, 1.8% at most elsewhere
      - every corner
      - extracted
    * - Trim array DNL
@@ -213,7 +213,7 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - model against extracted
    * - Model tap-1 pair gm against the transistors
      - within 2%
-     - 0.40% at tt, 0.31% at ss, 0.42% at ff
+     - 0.41% at tt, 0.31% at ss, 0.42% at ff
      - die trimmed at 27 C, read at 0 C and 85 C
      - model against extracted
 
@@ -228,7 +228,7 @@ switches nfet_01v8, and two-phase clocks of 0.8 us with 1 ns edges come through 
 each phase is about ten time constants of the slowest stage. Two cycles sample a 20 mV
 differential step of either sign and two a 50 mV step, which gives 0.2 V of differential
 output. The settling time constant is fitted to the error in the 20 mV amplify phases. It
-reads 28.2 ns at tt, 33.6 ns at ss and 24.1 ns at ff in all four stages. At 0 C and 85 C the
+reads 25.3 ns at tt, 30.9 ns at ss and 20.9 ns at ff in all four stages. At 0 C and 85 C the
 bench also runs the same die at 27 C in its own session and gives each stage's drift. The
 stage's noise is not quoted.
 
@@ -242,16 +242,39 @@ followers that mark the window's top (vcp plus a PMOS threshold) and bottom (vcn
 threshold). The outputs then sit at 0.54 V at ss and 0.39 V at ff, and follow the window as
 it moves with the PMOS pair's source. The OTA's NMOS cascode is 27 um by 1 um, which keeps
 the pole at the loads' drains far enough from the stage's crossover that the stage's time
-constant moves 3.3% at most from 27 C to 85 C.
+constant moves 3.1% at most from 27 C to 85 C.
 
 Near its edge a cascode's gm/gds does not grow with its length, so a plain telescopic OTA
 left the 0.2 V swing at ff, 85 C just over 1% of gain error. The bench OTA, which stands for
 the ADC's amplifier, therefore boosts its PMOS cascodes. In each slice a replica cascode at
 the cascodes' density sets refp at vcp plus the cascodes' VSG, which is where the generator's
 replica puts the pairs' drains, and two boosters (a PMOS pair behind low-threshold NMOS
-followers) hold the drains there. The NMOS cascodes take vcn directly. ``make window``
-sweeps the large step at each corner and temperature and writes the largest differential
-output with under 1% gain error to doc/window.rst.
+followers) hold the drains there. The NMOS cascodes take vcn directly.
+
+``make window`` sweeps the large step from 50 mV to 150 mV at each corner and temperature
+and writes the largest differential output with under 1% gain error to doc/window.rst. Its
+run, with every block a schematic (the core too), gives these figures. The sweep stops at
+0.6 V of differential output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 0.60 V or more
+     - 0.60 V or more
+     - 0.46 V
+   * - ss
+     - 0.60 V or more
+     - 0.60 V or more
+     - 0.58 V
+   * - ff
+     - 0.60 V or more
+     - 0.52 V
+     - 0.34 V
 
 With the window placed and the cascodes boosted, a 50 mV step kicks vcp by 0.5 mV to 3.5 mV
 and vcn by about 1 mV, and both settle within the amplify phase. These figures come from a
@@ -442,10 +465,12 @@ the bias generator are schematics. Every bench trims its die at 27 C and 1.8 V a
 crossing's process and passives, then runs at the crossing's temperature and supply. The
 trim's own figure therefore depends on the process and the passives alone.
 
-Every figure meets the limit of the row that it stands for, so no crossing failed. The
-benches ran are trim, supply, loop, wake and release for the core and the start-up, gm and
-compliance for the distribution mirror, and whole for the macro. The stage bench and the
-other benches of the sign-off run were not run at the crossings.
+The benches ran are trim, supply, loop, wake and release for the core and the start-up, gm
+and compliance for the distribution mirror, and whole and stage for the macro with an OTA at
+each tap. Every figure meets the limit of the row that it stands for but one: the stage's
+time constant at fs and 85 C. The first table was run with the generator as it stood before
+the window was placed, which draws the same copies of the core current but for two, and was
+not run again. The other benches of the sign-off run were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -579,104 +604,175 @@ other benches of the sign-off run were not run at the crossings.
      - Least VDS − Vdsat in the OTAs (no row)
      - All met
    * - ss_0c_1v98
-     - 202.8 uS
+     - 198.1 uS
      - 35.94 uA
      - 0.020%
-     - 1.44%
-     - +97 mV
+     - 0.96%
+     - +60 mV
      - yes
    * - ff_85c_1v62
-     - 198.1 uS
+     - 195.3 uS
      - 47.19 uA
      - 0.038%
-     - 0.93%
-     - +59 mV
+     - 2.37%
+     - +66 mV
      - yes
    * - sf_0c_1v62
-     - 200.9 uS
+     - 197.9 uS
      - 34.82 uA
      - 0.027%
-     - 0.47%
-     - +89 mV
+     - 1.08%
+     - +61 mV
      - yes
    * - sf_0c_1v98
-     - 203.3 uS
+     - 200.4 uS
      - 34.93 uA
      - 0.028%
-     - 1.71%
-     - +88 mV
+     - 0.19%
+     - +60 mV
      - yes
    * - sf_85c_1v62
-     - 196.4 uS
-     - 41.02 uA
+     - 193.4 uS
+     - 41.03 uA
      - 0.031%
-     - 1.82%
-     - +106 mV
+     - 3.31%
+     - +70 mV
      - yes
    * - sf_85c_1v98
-     - 197.7 uS
+     - 194.7 uS
      - 41.13 uA
      - 0.031%
-     - 1.15%
-     - +105 mV
+     - 2.63%
+     - +69 mV
      - yes
    * - fs_0c_1v62
-     - 202.7 uS
+     - 196.5 uS
      - 41.69 uA
      - 0.020%
-     - 1.38%
-     - +78 mV
+     - 1.73%
+     - +57 mV
      - yes
    * - fs_0c_1v98
-     - 203.9 uS
+     - 197.6 uS
      - 41.82 uA
      - 0.020%
-     - 1.96%
-     - +77 mV
+     - 1.19%
+     - +56 mV
      - yes
    * - fs_85c_1v62
-     - 195.9 uS
-     - 49.09 uA
+     - 188.1 uS
+     - 49.10 uA
      - 0.041%
-     - 2.34%
-     - −66 mV
+     - 6.26%
+     - -55 mV
      - yes
    * - fs_85c_1v98
-     - 197.8 uS
+     - 190.0 uS
      - 49.63 uA
      - 0.043%
-     - 1.39%
-     - −67 mV
+     - 5.32%
+     - -55 mV
      - yes
    * - ss_rc_low
-     - 195.7 uS
+     - 195.6 uS
      - 35.66 uA
      - 0.045%
-     - 2.15%
-     - +96 mV
+     - 2.24%
+     - +61 mV
      - yes
    * - ff_rc_high
-     - 201.5 uS
+     - 195.2 uS
      - 46.85 uA
      - 0.050%
+     - 2.38%
+     - +67 mV
+     - yes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error, 20 mV step (stage_gain_error, at most 1%)
+     - Gain error, 0.2 V out (stage_swing, at most 1%)
+     - Time constant against 27 C (stage_tau_temperature, at most 5%)
+     - All met
+   * - ss_0c_1v98
+     - 0.21%
+     - 0.20%
+     - 0.18%
+     - yes
+   * - ff_85c_1v62
+     - 0.29%
+     - 0.37%
+     - 2.80%
+     - yes
+   * - sf_0c_1v62
+     - 0.22%
+     - 0.25%
      - 0.76%
-     - +1 mV
+     - yes
+   * - sf_0c_1v98
+     - 0.18%
+     - 0.20%
+     - 0.50%
+     - yes
+   * - sf_85c_1v62
+     - 0.21%
+     - 0.24%
+     - 0.10%
+     - yes
+   * - sf_85c_1v98
+     - 0.17%
+     - 0.22%
+     - 0.32%
+     - yes
+   * - fs_0c_1v62
+     - 0.18%
+     - 0.26%
+     - 0.85%
+     - yes
+   * - fs_0c_1v98
+     - 0.27%
+     - 0.26%
+     - 0.87%
+     - yes
+   * - fs_85c_1v62
+     - 0.47%
+     - 0.75%
+     - 7.91%
+     - **no**
+   * - fs_85c_1v98
+     - 0.52%
+     - 0.75%
+     - 7.59%
+     - **no**
+   * - ss_rc_low
+     - 0.17%
+     - 0.21%
+     - 0.67%
+     - yes
+   * - ff_rc_high
+     - 0.33%
+     - 0.36%
+     - 3.36%
      - yes
 
 Notes on these runs:
 
 - The tap-1 current moves from 34.8 uA (sf, 0 C) to 49.6 uA (fs, 85 C, 1.98 V), while the
-  tap-1 pair gm stays between 195.7 uS and 203.9 uS. tap1_rated holds the current on a
+  tap-1 pair gm stays between 188.1 uS and 200.4 uS. tap1_rated holds the current on a
   typical die at tt, 27 C and 1.8 V only, so it is not judged here.
-- The whole bench includes the bias generator, which is being redesigned, so its figures
-  will change when the new generator is in. At fs and 85 C the PMOS cascodes of the OTAs sit
-  up to 67 mV into triode at both supplies, with vcp at 0.236 V, and the worst gm error is
-  at most 2.34% there. No row judges that margin, and the stage
-  bench, which would show its effect on settling, was not run.
-- The compliance bench, a DC sweep with gmin stepping, took about 20 minutes for the twelve
-  corners on two cores. Each of the other benches took about 1.5 minutes or less.
+- At fs and 85 C the generator gives the pair a VSD only about 70 mV over its Vdsat, and the
+  short pair's gm then reads 5.3% to 6.3% under its target in the whole bench, against 1.4%
+  to 2.3% with the old generator. The least margin there is in the bench OTA's common-mode
+  sense and reference pairs, which sit 55 mV inside triode because the output common mode
+  follows the window down to 0.36 V. No row judges that margin.
+- At fs and 85 C each stage's time constant moves 7.6% (1.98 V) and 7.9% (1.62 V) from its
+  27 C value, against 5%. That case stands on the pending list with its attempts.
+- The compliance figures come from the DC sweep that the compliance bench used before it
+  became a transient ramp. The other figures come from the present benches, the gm and the
+  whole and stage benches after the generator was placed for the window.
 
-signoff runs no configuration without a binding row, so signoff/faltrim_cross.toml keeps
-trim_r_error at the two crossings of passives against transistors. They put the code
-nearest the ends of the array (6 and 57), where a narrower span or another R_target would
-run out of range first. The row takes about 10 s of CI.
+signoff/faltrim_cross.toml keeps only the stage, at fs, 85 C, 1.98 V, where the PMOS cascode
+sits nearest triode, and at ff, 85 C, 1.62 V, where its 50 mV step read 1.015% before the
+cascodes were boosted.

@@ -229,6 +229,16 @@ Booster railed at the hot corners
    drains then sit within 8 mV of the reference at every locked corner, and 52 mV above it at
    fs, 85 C, where the stage's time constant still drifts 8.2% from 27 C.
 
+Boosters in each slice pulled against each other
+   With a booster of its own in every slice, nine of ten mismatch samples at tt gave no time
+   constant, because the error left a single exponential by 0.056 (the fit allows 0.05). The
+   slices share their drains, so each booster's offset pulled the others' cascodes. Joining
+   the boosters' nodes across the slices mended it but kept 152 booster devices in every
+   bench with OTAs. Each OTA now has one booster whose widths scale with its slices. Scaling it
+   with m on the instance did not work: m did not reach the kit's devices, which are
+   subcircuits themselves, so the tap-1 OTA's booster stayed one slice strong and the stages'
+   time constants spread by 24%. The stage runs at tt took 12 CPU minutes instead of 28.
+
 Stage not running after four cycles at ss
    With the clock at 0.8 us, four cycles (3.2 us) before the first measured one left the stage
    at ss, 0 C with no output in that cycle, because the macro and the OTAs need about 3.8 us

@@ -23,83 +23,83 @@ between the two steps that bracket 1%.
    * - tt
      - 0 C
      - 32
-     - 0.461%
-     - 0.477%
-     - 0.502%
-     - 0.554%
-     - 0.701%
-     - 0.60 V
+     - 0.245%
+     - 0.215%
+     - 0.249%
+     - 0.263%
+     - 0.328%
+     - 0.60 V or more
    * - tt
      - 27 C
      - 32
-     - 0.487%
-     - 0.506%
-     - 0.556%
-     - 0.688%
-     - 1.152%
-     - 0.57 V
+     - 0.217%
+     - 0.214%
+     - 0.233%
+     - 0.317%
+     - 0.602%
+     - 0.60 V or more
    * - tt
      - 85 C
      - 32
-     - 0.634%
-     - 0.778%
-     - 1.181%
-     - 2.341%
-     - 4.520%
-     - 0.36 V
+     - 0.252%
+     - 0.299%
+     - 0.496%
+     - 1.316%
+     - 3.605%
+     - 0.46 V
    * - ss
      - 0 C
      - 51
-     - 0.413%
-     - 0.398%
-     - 0.415%
-     - 0.438%
-     - 0.485%
-     - 0.60 V
+     - 0.298%
+     - 0.156%
+     - 0.188%
+     - 0.191%
+     - 0.200%
+     - 0.60 V or more
    * - ss
      - 27 C
      - 51
-     - 0.414%
-     - 0.406%
-     - 0.433%
-     - 0.477%
-     - 0.597%
-     - 0.60 V
+     - 0.287%
+     - 0.160%
+     - 0.193%
+     - 0.196%
+     - 0.241%
+     - 0.60 V or more
    * - ss
      - 85 C
      - 51
-     - 0.475%
-     - 0.509%
-     - 0.637%
-     - 0.984%
-     - 2.001%
-     - 0.50 V
+     - 0.218%
+     - 0.192%
+     - 0.249%
+     - 0.418%
+     - 1.190%
+     - 0.58 V
    * - ff
      - 0 C
      - 11
-     - 0.255%
+     - 0.258%
      - 0.265%
-     - 0.289%
+     - 0.290%
      - 0.371%
-     - 0.813%
-     - 0.60 V
+     - 0.816%
+     - 0.60 V or more
    * - ff
      - 27 C
      - 11
-     - 0.267%
-     - 0.292%
-     - 0.360%
-     - 0.720%
-     - 2.054%
+     - 0.269%
+     - 0.293%
+     - 0.361%
+     - 0.725%
+     - 2.062%
      - 0.52 V
    * - ff
      - 85 C
      - 11
-     - 0.383%
-     - 0.633%
-     - 1.669%
-     - 4.205%
-     - 8.934%
+     - 0.380%
+     - 0.629%
+     - 1.663%
+     - 4.215%
+     - 9.050%
      - 0.34 V
 
 Gain errors are of the worst of the four stages.

@@ -89,6 +89,15 @@ def post_wake(folder, figures):
     """
     results = post_settling(folder, figures)
     data = read_columns(Path(folder) / "lines.txt", 1 + len(GATE_LINES))
+
+    # Without the core the lines never reach their running values, and may still drift at the
+    # end of the record, so they read as the whole record too.
+    if results["final_ua"] * 1e-6 < measure.MINIMUM_FINAL_CURRENT:
+        whole_record = float(data[-1, 0] - figures["t0"])
+        print("the core rests at zero, so lines_t99_us is the whole record after t0", file=sys.stderr)
+        results["lines_t99_us"] = whole_record * 1e6
+        return results
+
     latest, lines = measure.latest_settling(
         data[:, 0], [data[:, column] for column in range(1, 1 + len(GATE_LINES))], figures["t0"])
     for name, (seconds, final) in zip(GATE_LINES, lines):

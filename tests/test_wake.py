@@ -104,6 +104,16 @@ def test_post_wake_line_never_settles(tmp_path, time):
         post_wake(tmp_path, {"t0": START})
 
 
+def test_post_wake_dead_core_reads_whole_record_for_the_lines(tmp_path, time, capsys):
+    drifting = 0.2 + 0.01 * time / 1e-6
+    np.savetxt(tmp_path / "current.txt", np.column_stack([time, np.full_like(time, 1e-11)]))
+    np.savetxt(tmp_path / "lines.txt", np.column_stack([time, drifting, drifting, drifting]))
+    figures = post_wake(tmp_path, {"t0": START})
+    assert figures["t99_us"] == pytest.approx((END - START) * 1e6)
+    assert figures["lines_t99_us"] == pytest.approx((END - START) * 1e6)
+    assert "the core rests at zero" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("case", ["missing", "columns", "words", "nan", "no_start"])
 def test_post_wake_fails(tmp_path, time, case):
     write_run(tmp_path, [line(time, final, tau) for final, tau in zip(FINALS, TAUS)], time)

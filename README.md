@@ -31,23 +31,22 @@ The core (faltrim_core with its trim array) is drawn. Every figure below comes f
 its layout (capacitance only) and the start-up, the distribution mirror and the bias
 generator as schematics. The two model rows compare the Verilog-A model, fitted in the same
 run, with those transistors. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
-the conditions of each. The run ends in SIGNOFF OPEN: one project row, stage_swing, misses
-its limit at ff and 85 C and stands on [signoff/pending](signoff/pending).
+the conditions of each. Every locked and project row is met.
 
 | Row | Limit | Result (core extracted) |
 |---|---|---|
 | trim_r_error | within ±1% | −0.33% to +0.27% over 10 samples at each corner |
-| gm_tap1 | 180 to 220 uS | 190.9 to 200.9 uS |
-| gm_tap1_temp (stretch) | 188 to 212 uS | 191.7 to 200.4 uS |
+| gm_tap1 | 180 to 220 uS | 190.7 to 200.8 uS |
+| gm_tap1_temp (stretch) | 188 to 212 uS | 191.6 to 200.2 uS |
 | ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.57% |
 | tap_compliance | at most 1% | 0.020% |
 | core_supply | at most 2% | 0.18% |
-| startup_time | at most 20 us | 0.84 us |
-| startup_zero | at most 20 us | 1.40 us |
+| startup_time | at most 20 us | 1.14 us |
+| startup_zero | at most 20 us | 1.29 us |
 | core_loop | at most 0.9 | 0.56 |
 | own_power | at most 180 uW | 88.7 uW |
-| function_typ | at most 10% | 1.22% |
-| function_corners | at most 10% | 1.78% |
+| function_typ | at most 10% | 1.28% |
+| function_corners | at most 10% | 1.87% |
 | model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the core extracted) |
 
 The project adds rows of its own:
@@ -55,27 +54,30 @@ The project adds rows of its own:
 | Row | Limit | Result (core extracted) |
 |---|---|---|
 | tap1_rated | 40 uA within 3% at tt | 40.23 uA |
-| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 187.8 to 203.7 uS |
+| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 187.0 to 203.5 uS |
 | core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.23% |
 | startup_release | sense over pull-up current at least 3 | 9.43 |
 | startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.028 pA |
-| stage_tau_match | four stage time constants within 5%, every corner at 0 C, 27 C and 85 C | 0.012% (1.4% over ten samples at tt) |
-| stage_gain_error | gain-of-4 stage error under 1% at a 20 mV step, every corner at 0 C, 27 C and 85 C | 0.86% at ff, 85 C (0.55% over ten samples at tt) |
-| stage_swing | gain-of-4 stage error under 1% at 0.2 V differential output, every corner at 0 C, 27 C and 85 C | **1.033% at ff, 85 C, unmet** (0.63% at most elsewhere) |
-| stage_tau_temperature | each stage's time constant at 0 C and 85 C within 5% of its 27 C value on the same die | 3.26% at ff, 85 C |
-| wake_lines | vbn, vcn and vcp within 1% of final within 20 us of en rising, every corner at 0 C and 85 C | 4.32 us |
+| stage_tau_match | four stage time constants within 5%, every corner at 0 C, 27 C and 85 C | 0.20% (1.3% over ten samples at tt) |
+| stage_gain_error | gain-of-4 stage error under 1% at a 20 mV step, every corner at 0 C, 27 C and 85 C | 0.31% at ff, 85 C (0.36% over ten samples at tt) |
+| stage_swing | gain-of-4 stage error under 1% at 0.2 V differential output, every corner at 0 C, 27 C and 85 C | 0.38% at ff, 85 C |
+| stage_tau_temperature | each stage's time constant at 0 C and 85 C within 5% of its 27 C value on the same die | 3.10% at ff, 85 C |
+| wake_lines | vbn, vcn and vcp within 1% of final within 20 us of en rising, every corner at 0 C and 85 C | 1.91 us |
 | mode_isolation | at most 1% | 0.002% |
 | core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
 | trim_dnl | at most 0.5 LSB | 0.11 LSB (ten samples at tt) |
 | model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.42% (model against the core extracted) |
 
-stage_swing at ff and 85 C is the one row not met. Three recorded attempts at the generator
-and the bench OTA left it between 0.985% and 1.07%, and doc/design_notes.rst gives them. The
-remaining fix, gain-boosted cascodes in the bench OTA, is not built.
+The bench OTA, which stands for the ADC's amplifier, boosts its PMOS cascodes. Without the
+boosters three attempts left stage_swing at ff and 85 C between 0.985% and 1.07%, as
+doc/design_notes.rst records.
 
 `make window` sweeps the stage's large step at each corner and temperature and writes the
 largest differential output with under 1% gain error to
-[doc/window.rst](doc/window.rst), a record that is not part of CI.
+[doc/window.rst](doc/window.rst), a record that is not part of CI. Its run, on the
+schematic, gives 0.34 V at ff and 85 C, 0.46 V at tt and 85 C, 0.58 V at ss and 85 C,
+0.52 V at ff and 27 C, and 0.6 V or more (the sweep's end) at every other corner and
+temperature.
 
 The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose run
 `signoff run signoff/faltrim_core.toml` ends in SIGNOFF PASS. It has no DRC error in the
@@ -88,9 +90,12 @@ gates shut fails startup_zero, and a group of four M2 units left out of both the
 and the layout script (LVS still matches) fails model_agreement at 12.6% to 12.9%.
 
 The crossed corners (ss and ff at the other supply end, sf and fs at both ends of temperature
-and supply, and passives crossed against transistors) have a configuration of their own,
-signoff/faltrim_cross.toml. Every short bench of the core, the start-up, the mirror and the
-whole macro met its row at each of them, as the datasheet's section Crossed corners lists.
+and supply, and passives crossed against transistors) were run outside CI with each block's
+short benches, as the datasheet's section Crossed corners lists. Every short bench of the
+core, the start-up and the mirror met its row at each of them, and so did the whole bench.
+The stage meets its rows at every crossing but one: at fs and 85 C its time constant moves
+7.6% from 27 C (limit 5%), which stands on the pending list. signoff/faltrim_cross.toml keeps
+the stage at fs, 85 C, 1.98 V and at ff, 85 C, 1.62 V, where the 50 mV step once missed 1%.
 
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It was chosen to put
 the tap-1 pair at 202 uS at 27 C and 1.8 V on a typical die. Since the generator places the
@@ -163,7 +168,7 @@ took 6 minutes 56 seconds.
 |---|---|
 | cells/ | One subcircuit a block: faltrim_core (with faltrim_trim), faltrim_startup, faltrim_mirror, faltrim_biasgen, and the top cell faltrim |
 | benches/ | Plain ngspice decks, one a bench, the OTA load and the shared pin fixture |
-| faltrim/ | The trim procedure, the bench runner, the measurements, the model bench and the trim-yield run (Python) |
+| faltrim/ | The trim procedure, the bench runner, the measurements, the model bench, the trim-yield run and the window sweep (Python) |
 | models/ | The Verilog-A model of the macro, faltrim.va |
 | layout/ | The klayout.db script that draws the core |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
