@@ -44,9 +44,10 @@ XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 
 * The other three copy units leave srep through MT and a replica cascode MRC (three quarters
 * of an OTA cascode at 3.75 uA). MT's gate is vcp, so it sits in triode with a drop that is a
 * fixed multiple of MRC's overdrive. xsh, and so each pair's drain, then sits a Vdsat replica
-* below the pairs' source: about 120 mV over the pair's Vdsat at every corner and temperature,
-* where a fixed resistor drop gave 150 mV at ff, 85 C and 200 mV at ss, 0 C. W/L = 1.2 sets
-* the margin for window and gain together. Less margin halves the short pair's gm/gds.
+* below the pairs' source: 100 mV to 120 mV over the pair's Vdsat at the locked corners (70 mV
+* at fs, 85 C), where a fixed resistor drop gave 150 mV at ff, 85 C and 200 mV at ss, 0 C.
+* W/L = 1.2 sets the margin for window and gain together. Less margin halves the short pair's
+* gm/gds.
 XMt xsh vcp srep srep sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=37.5 l=2.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
 * The sink copies MB2 and MB1, so it carries the same three units.
@@ -54,12 +55,12 @@ XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=4
 XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT COMMON-MODE REFERENCE
-* MTOP follows vcp at sixteen times the OTA cascode's density, so wtop sits near the top of the
-* OTA's output window, where its PMOS cascode reaches its edge. MBOT follows vcn likewise, so
-* wbot sits near the bottom, where the NMOS cascode reaches its edge. The resistors put vbn
-* between them, so the outputs sit mid-window from ss (0.58 V) to fs, 85 C (0.40 V). Rtop is
-* 10% longer than Rbot, because the falling side's NMOS cascode keeps its gain nearer its edge
-* than the rising side's PMOS cascode.
+* MTOP follows vcp at four times the OTA cascode's W/L per unit current, so wtop sits near the
+* top of the OTA's output window, where its PMOS cascode reaches its edge. MBOT follows vcn
+* likewise, so wbot sits near the bottom, where the NMOS cascode reaches its edge. The
+* resistors put vbn between them, so the outputs follow the window's middle from ss (0.54 V)
+* to fs, 85 C (0.36 V). Rtop is 10% longer than Rbot, which sets vbn about 15 mV under the
+* midpoint, where a plain OTA's gain error at the swing's peaks was least.
 XMtop vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMbot vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XRtop wtop vbn vss sky130_fd_pr__res_high_po w=0.69 l=420
@@ -69,8 +70,8 @@ XMq1 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd
 XMq2 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMqd qn qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMqs wbot qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vbn is a 190 kOhm node that sixteen common-mode reference gates load, so 0.8 pF of kit MIM
-* holds it against their kick.
+* vbn is a 94 kOhm node that the common-mode reference gates of every OTA load, so 0.8 pF of
+* kit MIM holds it against their kick.
 XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * POWER-DOWN
