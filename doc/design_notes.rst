@@ -191,9 +191,10 @@ Time constant rose with temperature
    resistor's temperature coefficient (2.5% at tt and ss). The rest is the pole at lp and ln,
    which the NMOS cascode's gate capacitance sets near the stage's crossover, and which moves
    down as its gm falls at 85 C. A cascode of W = 53 um and L = 4 um gave a drift of 20%, one
-   of 40 um by 1.5 um 5%, and the cascode is now 27 um by 1 um, which gives 3.3% at ff in
-   ``signoff sim signoff/faltrim.toml stage`` (at most 1.3% at ss and 1.7% at tt). Smaller
-   PMOS cascodes (30 um by 1.5 um) slowed the stage by 19% instead.
+   of 40 um by 1.5 um 5%, and the cascode is now 27 um by 1 um, which gave 3.3% at ff in
+   ``signoff sim signoff/faltrim.toml stage`` before the PMOS cascodes were boosted, and gives
+   3.1% at ff, 1.8% at tt and 1.4% at ss in ``signoff run signoff/faltrim.toml`` with them.
+   Smaller PMOS cascodes (30 um by 1.5 um) slowed the stage by 19% instead.
 
 Gain ran out at ff and 85 C
    At ff, 85 C the 50 mV step's gain error stayed near 1% whatever the placement. Every
