@@ -16,6 +16,11 @@ Rtforce tforce 0 1G
 Rtsense_p tsense_p 0 1G
 Rtsense_n tsense_n 0 1G
 
+* The operating point fails dynamic gmin stepping and then takes true gmin stepping. Going to
+* gmin stepping of a fixed count, and from there to source stepping, reaches the same point in
+* half the time.
+.options gminsteps=10
+
 .control
 op
 * one side of the tap-1 OTA, four slices of four units
