@@ -28,11 +28,6 @@ Cvcp vcp 0 1p
 Vhold hold 0 0.3
 Rhold hold xdut.xstartup.kick 1T
 
-* The operating point fails dynamic gmin stepping and then takes true gmin stepping. Going to
-* gmin stepping of a fixed count, and from there to source stepping, reaches the same point in
-* half the time.
-.options gminsteps=10
-
 .control
 * RUNNING CORE
 * leak_na is the larger current that a released kick device passes, into pgate (XMk1) or into

@@ -395,3 +395,17 @@ Compliance sweep took five minutes
    core extracted and the rest as schematics (``signoff sim signoff/faltrim.toml compliance
    --corner ss``), the DC sweep read 0.02013% in 4 minutes 52 seconds of CPU time and the
    ramp reads 0.02009% in 16 seconds.
+
+CI ran past an hour on two cores
+   With the boosted OTA in every bench that carries the OTAs, a fresh clone pinned to two
+   cores spent 46 minutes on the specification rows of signoff/faltrim.toml alone, and the
+   whole of CI would have run to about 67 minutes. Three changes paid for it without
+   touching a row. Each OTA has one booster instead of one a slice (see above). The stage
+   transient's step is limited to 5 ns instead of 2 ns, which moved the gain error by
+   0.014 points and the time constant by 0.5% at tt in 55% of the time. The gm deck, whose
+   operating point failed dynamic gmin stepping before true gmin stepping converged, now asks
+   for gmin steps of a fixed count and then takes source stepping. It reaches the same point
+   (every gm figure within 0.13% over all 87 runs) in about 60% of the time. The release deck
+   took the same option at first, and on one mismatch sample at ff, 85 C and 1.62 V source
+   stepping left the start-up in its other state, where the release margin read 0.71. The
+   release deck keeps its plain operating point.
