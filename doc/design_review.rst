@@ -314,9 +314,11 @@ extracted.
      - The stage transient clocked at about ten time constants a phase with its three figures
        from one run, the compliance bench as a transient ramp, the crossing configuration
        limited to the short benches that failed, and non-gating sweeps as make targets.
-     - Covered by the two-core CI time recorded in README. The compliance ramp takes 16
-       seconds of CPU time at ss against 4 minutes 52 seconds for the DC sweep (design notes,
-       Compliance sweep took five minutes).
+     - The two-core CI time recorded in README, 52 minutes 59 seconds with the boosted OTA
+       and the crossing configuration. The compliance ramp takes 16 seconds of CPU time at ss
+       against 4 minutes 52 seconds for the DC sweep (design notes, Compliance sweep took five
+       minutes), and the stage, gm and booster changes are in the design notes (CI ran past an
+       hour on two cores).
    * - R33
      - signoff judges each run on its own, so an 85 C run has no 27 C time constant to
        compare with, and stage_tau_temperature could not be measured.

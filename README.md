@@ -101,9 +101,10 @@ R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It was
 the tap-1 pair at 202 uS at 27 C and 1.8 V on a typical die. Since the generator places the
 pair's drain from a Vdsat replica, the pair sits at a smaller VSD and reads 197.6 uS there
 (tap 1 at 40.2 uA), because the short pair's gm falls with its VSD. Every gm row is still
-met. Moving R_target about 2% lower would centre the drift again, and that is not done. In the CI run
-pinned to two cores below, the run of signoff/faltrim.toml took 21 minutes 39 seconds, of
-which the planted faults took 4 minutes 24 seconds.
+met. Moving R_target about 2% lower would centre the drift again, and that is not done.
+
+In the CI run pinned to two cores below, the specification rows of signoff/faltrim.toml
+took 40 minutes 28 seconds and its planted faults 9 minutes 36 seconds.
 
 ## Model and trim yield
 
@@ -159,8 +160,13 @@ make setup test
 CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
 `signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
 cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with an empty HOME, the whole of it
-took 22 minutes 0 seconds, about 39 CPU minutes of user and system time. On eight cores it
-took 6 minutes 56 seconds.
+took 52 minutes 59 seconds, about 96 CPU minutes of user and system time. That run was of
+the commit before the last change to a bench. In it the release deck took its operating
+points by source stepping, and one sample of startup_release failed. The release deck now
+has its plain operating point again, exactly as it was before that commit. That deck took
+123 seconds more CPU time than the source-stepping one in an earlier two-core run, about one
+minute more on two cores. The release bench alone, rerun on the final commit, meets both of
+its rows over all 120 runs.
 
 ## Files
 
