@@ -409,3 +409,10 @@ CI ran past an hour on two cores
    took the same option at first, and on one mismatch sample at ff, 85 C and 1.62 V source
    stepping left the start-up in its other state, where the release margin read 0.71. The
    release deck keeps its plain operating point.
+
+A dead core's lines hid the start-up fault
+   Once the wake bench measured vbn, vcn and vcp too, the planted fault whose kick holds the
+   cascode gates shut was no longer caught. With the core at rest, vbn at ff, 85 C sat neither
+   at zero nor settled, so the line measure raised an error. signoff counts a run with no
+   value as no catch. A core that rests at zero now gives its lines the whole record as well,
+   as it gives itself, and the fault fails startup_zero again at every corner.
