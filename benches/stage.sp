@@ -8,8 +8,8 @@ Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 
 * Each cycle samples for half a period and amplifies for the other half. Each phase is about
 * ten time constants of the slowest stage, as a pipeline would be clocked, so a bias line that
 * a step kicks and that has not settled by the end of the phase shows as gain error.
-* Six cycles run while the macro and the OTAs start (3.8 us at ss, 0 C), then four are measured: a small step of
-* each sign, then a large step of each sign. The input changes in the middle of each amplify
+* Six cycles run while the macro and the OTAs start (3.8 us at ss, 0 C), then four are
+* measured: a small step of each sign, then a large step of each sign. The input changes in the middle of each amplify
 * phase, so each cycle samples the level that the one before it left.
 .param period=0.8u
 .param half={period/2}

@@ -72,7 +72,7 @@ def run_condition(job):
     result, _ = trim_die(header, netlist, folder / "trim", init_folder)
     condition_header = folder / "condition.spice"
     condition_header.write_text(header_at(header.read_text(), temperature))
-    errors, small_errors = [], []
+    errors = []
     for step in STEPS:
         step_folder = folder / f"step_{step * 1000:g}mV"
         step_folder.mkdir(parents=True, exist_ok=True)
@@ -81,8 +81,7 @@ def run_condition(job):
         figures = run.run_deck("stage", result.code, condition_header, netlist, step_folder, parameters=parameters)
         figures.update(run.post_stage(step_folder, figures))
         errors.append(figures["swing_gain_err_pct"])
-        small_errors.append(figures["gain_err_pct"])
-    return corner, temperature, result.code, small_errors, errors
+    return corner, temperature, result.code, errors
 
 
 def write_record(path, results):
@@ -108,7 +107,7 @@ def write_record(path, results):
     for step in STEPS:
         lines.append(f"     - {4 * step:.2f} V out")
     lines.append("     - Largest output under 1%")
-    for corner, temperature, code, _, errors in results:
+    for corner, temperature, code, errors in results:
         lines += [f"   * - {corner}", f"     - {temperature} C", f"     - {code}"]
         lines += [f"     - {error:.3f}%" for error in errors]
         largest = largest_output(STEPS, errors)
@@ -141,7 +140,7 @@ def main(argv=None):
             except (SpiceError, DieRejected, MeasureError, run.BenchError, WindowError, OSError) as error:
                 print(f"window failed at {corner}, {temperature} C: {error}", file=sys.stderr)
                 return 1
-            print(f"{corner} {temperature} C: " + " ".join(f"{value:.3f}%" for value in results[-1][4]))
+            print(f"{corner} {temperature} C: " + " ".join(f"{value:.3f}%" for value in results[-1][3]))
     order = {corner: index for index, corner in enumerate(CORNERS)}
     results.sort(key=lambda item: (order[item[0]], item[1]))
     write_record(arguments.record, results)
