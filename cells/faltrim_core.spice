@@ -2,6 +2,18 @@
 
 .subckt faltrim_core vdd vss en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n pdrv pgate pcas ncas ngate
 
+* ANTENNA DIODES
+* Each gate-only input has a kit diode to the substrate where it enters the block, because
+* the long trunks end on small gates.
+XDen vss en sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDtmode vss tmode sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt5 vss t5 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt4 vss t4 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt3 vss t3 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt2 vss t2 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt1 vss t1 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDt0 vss t0 sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+
 * MODE LOGIC
 * tmode floats when the tester is away, so a long NMOS pulls it low. L = 10 because the ss
 * model of nfet_01v8 at L = 20 evaluates to NaN with VDS = 0.

@@ -2,8 +2,9 @@ import sys
 from pathlib import Path
 
 from primitives import (
-    BOUNDARY, GATE_CONTACT, IMPLANT, LI, LVTN, MET1, MET2, MET3, MET4, NPC, NWELL, PSDM, RES_HEAD, RES_PITCH,
-    RES_WIDTH, SD, WELL, gate_metal, label, layout, mim, mos, rect, resistor, resistor_implants, tap, via,
+    GATE_CONTACT, IMPLANT, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NWELL, PSDM, TAP, RES_HEAD, RES_PITCH,
+    RES_WIDTH, SD, WELL, antenna_diode, boundary, cuts, gate_metal, label, layout, mim, mos, rect, resistor,
+    resistor_implants, ring, tap, via,
 )
 
 # PAIR ARRAY
@@ -82,9 +83,11 @@ def pair_array(cell, x, y):
     top = rows[-1] + UNIT_WIDTH + 0.6 + len(BUSES) * BUS_PITCH + 0.55
     for name, units, start, end in spans:
         rect(cell, NWELL, start - WELL, rows[0] - 0.3, end + WELL, top + WELL)
+    # substrate ring, tied to vss at its left side
+    ring(cell, x - 1.0, y - 1.0, right + 5.41, top + 1.41)
     # joins of the two rows, left and right
     columns = {"vdd": x + 0.3, "rbot": x + 1.8, "n1": right + 0.3, "n2": right + 1.8, "pgate": right + 3.3}
-    ports = {}
+    ports = {"vss": (MET1, (x - 1.0, y + 8.0, x - 0.59, y + 10.0))}
     for net, left in columns.items():
         low = rows[0] - 0.8 if net == "pgate" else bus[rows[0], net][0]
         ports[net] = (MET3, (left, low, left + 1.0, top + 1.0))
@@ -140,6 +143,9 @@ def trim_array(cell, x, y):
     # resistor row
     pads = [resistor(cell, left + slot * RES_PITCH, bottom, TRIM_LENGTH) for slot in range(TRIM_SLOTS)]
     resistor_implants(cell, left, bottom, right, top)
+    # Kept 0.5 um or more from the poly, and in li only, so that the pads' met1 crosses it.
+    ring(cell, x - 0.6, y + 0.6, right + 1.0, top + 1.01, metal=False)
+    rect(cell, PSDM, x - 0.6, y + 0.6, right + 1.0, top + 1.01)
 
     chains = trim_slots()
     main = chains.pop("main")
@@ -205,10 +211,12 @@ def trim_array(cell, x, y):
     ports["vdd"] = (MET2, (edge - 1.0, inverter_bottom + 0.1, edge, inverter_bottom + 0.9))
     ports["vss"] = (MET2, (edge - 1.0, vss_middle - 0.25, edge, vss_middle + 0.25))
 
-    # dummies, both ends and body on vss
+    # dummies, both ends and body on vss, and the ring tied where their straps cross it
     for outer, inner_slot in ((0, 1), (TRIM_SLOTS - 1, TRIM_SLOTS - 2)):
         x1, x2 = sorted((left + outer * RES_PITCH, left + inner_slot * RES_PITCH))
-        rect(cell, MET1, x1 + 0.05, bottom + 0.025, x2 + RES_WIDTH - 0.05, vss_middle)
+        rect(cell, MET1, x1 + 0.05, y + 0.6, x2 + RES_WIDTH - 0.05, vss_middle)
+        for level in (y + 0.805, top + 0.805):
+            cuts(cell, MCON, x1 + 0.1, level - 0.085, x2 + RES_WIDTH - 0.1, level + 0.085, 0.17, 0.19)
 
     # main resistor, Kelvin rows apart from the rows that carry the current
     for slot in main:
@@ -344,19 +352,29 @@ def mirror_bias(cell, x, y):
     stack(MET2, MET3, trunk["ngate"], line["ngate"])
 
     # NMOS mirror, ABBA in each row, dummy gates on vss at the ends
-    level = {"n3": 1.2, "n4": 2.8}
+    # The rows keep 3 um from the cascode wells below. Each row's tap is li only, so that the drains
+    # rise across it on met1 and n3 and n4 run over the taps rather than over the gates.
+    level = {"n3": 4.25, "n4": 4.75}
     unit = {2: "n3", 4: "n4", 6: "n4", 8: "n3"}
-    for row in (y + 9.0, y + 14.9):
+    rows = (y + 10.5, y + 16.4)
+    ring(cell, x - 0.5, y + 8.5, x + 84.5, rows[1] + 4.75, metal=False)
+    rails = {}
+    for row in rows:
         d = mos(cell, x + 0.5, row, 4, [8] * 10, "nfet", bar=False)
         strips, gates = centres(d)
         rect(cell, NPC, d["gates"][0][0] - 0.02, row - 0.505, d["gates"][-1][1] + 0.02, row - 0.135)
-        tap(cell, x + 0.5, row + 4.4, d["right"], row + 4.75, "p")
-        rail = row + 4.575
+        rail = rails[row] = row + 4.545
+        if row == rows[0]:
+            rect(cell, TAP, x - 0.5, row + 4.34, x + 84.5, row + 4.75)
+            rect(cell, PSDM, x - 0.5 - IMPLANT, row + 4.34 - IMPLANT, x + 84.5 + IMPLANT, row + 4.75 + IMPLANT)
+            rect(cell, LI, x - 0.5, row + 4.34, x + 84.5, row + 4.75)
+            cuts(cell, LICON, x + 0.1, rail - 0.085, x + 83.9, rail + 0.085, 0.17, 0.17)
         for i, c in enumerate(strips):
             if i in unit:
+                rect(cell, MET1, c - 0.16, row + 3.9, c + 0.16, row + level[unit[i]])
                 stack(MET1, MET2, c, row + level[unit[i]])
             else:
-                rect(cell, MET1, c - 0.16, row + 3.9, c + 0.16, rail)
+                rect(cell, LI, c - 0.085, row + 3.9, c + 0.085, rail)
         gate_metal(cell, d, d["strips"][0][0], d["gates"][0][1])
         gate_metal(cell, d, d["gates"][9][0], d["strips"][10][1])
         for c in (strips[0], strips[10]):
@@ -365,17 +383,20 @@ def mirror_bias(cell, x, y):
         stack(MET1, MET2, gates[8], row - 0.32)
         to_trunk("ngate", gates[8], row - 0.32)
         for name, start in (("n3", strips[2]), ("n4", strips[4])):
-            wire(MET2, start, row + level[name], sources[name], row + level[name], 0.32)
+            wire(MET2, start, row + level[name], sources[name], row + level[name], 0.28)
             stack(MET2, MET3, sources[name], row + level[name])
-        rect(cell, MET1, d["right"] - 0.3, rail - 0.145, x + 93.0, rail + 0.145)
+        cuts(cell, MCON, x + 83.85, rail - 0.085, x + 84.45, rail + 0.085, 0.17, 0.19)
+        rect(cell, MET1, x + 83.8, rail - 0.145, x + 93.0, rail + 0.145)
         via(cell, MET1, MET3, x + 91.1, rail - 0.185, x + 92.9, rail + 0.185)
     for name in ("n3", "n4"):
-        wire(MET3, sources[name], y + 7.45, sources[name], y + 14.9 + level[name], 0.4)
+        wire(MET3, sources[name], y + 7.45, sources[name], rows[1] + level[name], 0.4)
 
     # mode logic and power-down
-    low, high = y + 20.05, y + 24.45
+    # They sit 1.5 um higher than the mirror rows first drawn, with the rows.
+    up = y + 1.5
+    low, high = up + 20.05, up + 24.45
     rail = high + 1.575
-    track = {"enp": y + 23.6, "enb": y + 23.05, "testb": y + 22.5, "tmode": y + 21.95}
+    track = {"enp": up + 23.6, "enb": up + 23.05, "testb": up + 22.5, "tmode": up + 21.95}
     pairs = {}
     for name, left, width in (("a", x + 9.0, 0.42), ("b", x + 13.0, 0.84), ("m", x + 79.5, 1.0)):
         n = mos(cell, left, low, width, [0.15, 0.15], "nfet", sd=0.8, gate_side="top", bar=name == "m")
@@ -399,7 +420,8 @@ def mirror_bias(cell, x, y):
     for c in (a1, b0, b2, m1):
         rect(cell, MET1, c - 0.115, high + 0.9, c + 0.115, rail)
     for c in (a1, b2, m1):
-        rect(cell, MET1, c - 0.115, y + 19.5, c + 0.115, low + 0.1)
+        rect(cell, MET1, c - 0.115, rails[rows[1]] - 0.145, c + 0.115, low + 0.1)
+        cuts(cell, MCON, c - 0.085, rails[rows[1]] - 0.085, c + 0.085, rails[rows[1]] + 0.085, 0.17, 0.19)
     # enb and enp
     for c in (a0, a2):
         rect(cell, MET1, c - 0.115, low + 0.39, c + 0.115, high + 0.03)
@@ -425,7 +447,8 @@ def mirror_bias(cell, x, y):
     d = mos(cell, x + 17.0, low, 0.42, [10], "nfet", sd=0.8, gate_side="top", bar=False)
     (tmode, t1), (t_gate,) = centres(d)
     rect(cell, MET1, tmode - 0.115, low + 0.39, tmode + 0.115, track["tmode"])
-    rect(cell, MET1, t1 - 0.115, y + 19.5, t1 + 0.115, low + 0.1)
+    rect(cell, MET1, t1 - 0.115, rails[rows[1]] - 0.145, t1 + 0.115, low + 0.1)
+    cuts(cell, MCON, t1 - 0.085, rails[rows[1]] - 0.085, t1 + 0.085, rails[rows[1]] + 0.085, 0.17, 0.19)
     stack(MET1, MET3, tmode, track["tmode"])
     stack(MET1, MET2, b_tmode, track["tmode"])
     wire(MET2, b_tmode, track["tmode"], tmode, track["tmode"], 0.32)
@@ -443,9 +466,9 @@ def mirror_bias(cell, x, y):
     # force and Kelvin switches
     switch = x + 1.5
     gate = switch + 0.875
-    for source, drain, bottom, w, column in (("rbot_force", "tforce", y + 30.0, 2, x + 7.4),
-                                             ("rbot_sense", "tsense_n", y + 33.5, 1, x + 6.0),
-                                             ("top_sense", "tsense_p", y + 36.0, 1, x + 4.6)):
+    for source, drain, bottom, w, column in (("rbot_force", "tforce", up + 30.0, 2, x + 7.4),
+                                             ("rbot_sense", "tsense_n", up + 33.5, 1, x + 6.0),
+                                             ("top_sense", "tsense_p", up + 36.0, 1, x + 4.6)):
         d = mos(cell, switch, bottom, w, [0.15], "pfet", sd=0.8, bar=False)
         middle = bottom + w / 2
         gate_metal(cell, d, gate - 0.115, gate + 0.115)
@@ -457,15 +480,15 @@ def mirror_bias(cell, x, y):
         stack(MET2, MET3, column, middle)
         rect(cell, MET3, column - 0.5, middle - 0.185, column + 0.5, top)
         ports[drain] = (MET3, (column - 0.5, top - 1, column + 0.5, top))
-    rect(cell, NWELL, x + 0.9, y + 29.2, x + 3.85, y + 38.3)
-    tap(cell, switch, y + 37.5, switch + 1.75, y + 37.85)
-    rect(cell, MET1, switch + 1.6, y + 37.53, x + 21.5, y + 37.82)
-    via(cell, MET1, MET3, x + 19.6, y + 37.49, x + 21.4, y + 37.86)
-    rect(cell, MET1, gate - 0.115, y + 28.34, gate + 0.115, y + 35.825)
-    stack(MET1, MET2, gate, y + 28.5)
-    wire(MET2, gate, y + 28.5, b0, y + 28.5, 0.32)
-    stack(MET2, MET3, b0, y + 28.5)
-    wire(MET3, b0, track["testb"], b0, y + 28.5, 0.4)
+    rect(cell, NWELL, x + 0.9, up + 29.2, x + 3.85, up + 38.3)
+    tap(cell, switch, up + 37.5, switch + 1.75, up + 37.85)
+    rect(cell, MET1, switch + 1.6, up + 37.53, x + 21.5, up + 37.82)
+    via(cell, MET1, MET3, x + 19.6, up + 37.49, x + 21.4, up + 37.86)
+    rect(cell, MET1, gate - 0.115, up + 28.34, gate + 0.115, up + 35.825)
+    stack(MET1, MET2, gate, up + 28.5)
+    wire(MET2, gate, up + 28.5, b0, up + 28.5, 0.32)
+    stack(MET2, MET3, b0, up + 28.5)
+    wire(MET3, b0, track["testb"], b0, up + 28.5, 0.4)
 
     # cascode bias resistors
     resistor(cell, x + 94.0, y + 1.2, 62.58)
@@ -546,9 +569,15 @@ def draw():
     rect(core, MET2, 84.0, force[1], force[0], force[3])
     via(core, MET2, MET3, 84.0, force[1], 85.8, force[3])
 
-    # supply rails
-    rect(core, MET4, 0, vdd_rail[0], width, vdd_rail[1])
-    rect(core, MET4, 0, vss_rail[0], width, vss_rail[1])
+    # supply rails, and vss down the left edge to the pair array's ring
+    left = -3.0
+    rect(core, MET4, left, vdd_rail[0], width, vdd_rail[1])
+    rect(core, MET4, left, vss_rail[0], width, vss_rail[1])
+    tie = box(pair["vss"])
+    rect(core, MET1, left + 0.5, tie[1], tie[2], tie[3])
+    via(core, MET1, MET3, left + 0.5, tie[1], left + 1.5, tie[3])
+    rect(core, MET3, left + 0.5, tie[1], left + 1.5, vss_rail[1])
+    via(core, MET3, MET4, left + 0.5, vss_rail[0], left + 1.5, vss_rail[1])
     column = box(pair["vdd"])
     rect(core, MET3, column[0], column[3], column[2], vdd_rail[1])
     via(core, MET3, MET4, column[0], vdd_rail[0], column[2], vdd_rail[1])
@@ -564,9 +593,24 @@ def draw():
         rect(core, MET3, port[0], port[3], port[2], high)
         via(core, MET3, MET4, port[0], low, port[2], high)
 
+    # antenna diodes under the vss rail, where the gate-only inputs enter
+    inputs = {f"t{bit}": (MET2, (box(trim[f"t{bit}"])[0] + box(trim[f"t{bit}"])[2]) / 2) for bit in range(6)}
+    for net in ("en", "tmode"):
+        inputs[net] = (MET3, (box(bias[net])[0] + box(bias[net])[2]) / 2)
+    groups = [[f"t{bit}" for bit in range(6)], ["en"], ["tmode"]]
+    low, high = vss_rail[0] - 0.2, vss_rail[1] + 0.2
+    for group in groups:
+        first, last = inputs[group[0]][1] - 1.4, inputs[group[-1]][1] + 1.4
+        ring(core, first, low, last, high)
+        via(core, MET1, MET4, first, low, first + 0.5, high)
+        for net in group:
+            layer, middle = inputs[net]
+            antenna_diode(core, middle - 0.3, low + 0.9)
+            via(core, MET1, layer, middle - 0.2, low + 1.0, middle + 0.2, low + 1.4)
+
     # ports
-    label(core, MET4, "vdd", 0, vdd_rail[0], 4.0, vdd_rail[1])
-    label(core, MET4, "vss", 0, vss_rail[0], 4.0, vss_rail[1])
+    label(core, MET4, "vdd", left, vdd_rail[0], left + 4.0, vdd_rail[1])
+    label(core, MET4, "vss", left, vss_rail[0], left + 4.0, vss_rail[1])
     for bit in range(6):
         port = box(trim[f"t{bit}"])
         rect(core, MET2, port[0], port[3], port[2], top)
@@ -575,7 +619,7 @@ def draw():
         port = box(bias[net])
         rect(core, MET3, port[0], port[3], port[2], top)
         label(core, MET3, net.replace("_top", ""), port[0], top - 1.0, port[2], top)
-    rect(core, BOUNDARY, 0, -0.5, width, top)
+    boundary(core, left, -1.0, width, top)
     return core
 
 

@@ -172,14 +172,16 @@ def mim(cell, x, y, side):
     rect(cell, MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
 
 
-def ring(cell, x1, y1, x2, y2, kind="p", width=0.41):
-    """A tap ring whose outer edge is the box, contacted along every side."""
+def ring(cell, x1, y1, x2, y2, kind="p", width=0.41, metal=True):
+    """A tap ring whose outer edge is the box, contacted along every side. Without metal it stops at li,
+    so that met1 may cross it, and the caller ties it where it is free."""
     implant = NSDM if kind == "n" else PSDM
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
     for side in sides:
         rect(cell, TAP, *side)
         rect(cell, LI, *side)
-        rect(cell, MET1, *side)
+        if metal:
+            rect(cell, MET1, *side)
     rect(cell, implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y1 + width + IMPLANT)
     rect(cell, implant, x1 - IMPLANT, y2 - width - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
     rect(cell, implant, x1 - IMPLANT, y1 - IMPLANT, x1 + width + IMPLANT, y2 + IMPLANT)
@@ -188,11 +190,13 @@ def ring(cell, x1, y1, x2, y2, kind="p", width=0.41):
     for a, b, c, d in sides[:2]:
         middle = (b + d) / 2
         cuts(cell, LICON, a + 0.12, middle - 0.085, c - 0.12, middle + 0.085, 0.17, 0.17)
-        cuts(cell, MCON, a + 0.09, middle - 0.085, c - 0.09, middle + 0.085, 0.17, 0.19)
+        if metal:
+            cuts(cell, MCON, a + 0.09, middle - 0.085, c - 0.09, middle + 0.085, 0.17, 0.19)
     for a, b, c, d in sides[2:]:
         middle = (a + c) / 2
         cuts(cell, LICON, middle - 0.085, b + width + 0.3, middle + 0.085, d - width - 0.3, 0.17, 0.17)
-        cuts(cell, MCON, middle - 0.085, b + width + 0.3, middle + 0.085, d - width - 0.3, 0.17, 0.19)
+        if metal:
+            cuts(cell, MCON, middle - 0.085, b + width + 0.3, middle + 0.085, d - width - 0.3, 0.17, 0.19)
 
 
 def antenna_diode(cell, x, y):
