@@ -42,7 +42,7 @@ def main():
         if index is None:
             continue
         region = db.Region(cell.begin_shapes_rec(index)).merged()
-        shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()] for polygon in region.each()]
+        shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.resolved_holes().each_point_hull()] for polygon in region.each()]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=name))
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)

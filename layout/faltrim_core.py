@@ -609,18 +609,19 @@ def draw():
             via(core, MET1, layer, middle - 0.2, low + 1.0, middle + 0.2, low + 1.4)
 
     # ports
-    label(core, MET4, "vdd", left, vdd_rail[0], left + 4.0, vdd_rail[1])
-    label(core, MET4, "vss", left, vss_rail[0], left + 4.0, vss_rail[1])
+    pins = {"vdd": (MET4, (left, vdd_rail[0], left + 4.0, vdd_rail[1])), "vss": (MET4, (left, vss_rail[0], left + 4.0, vss_rail[1]))}
     for bit in range(6):
         port = box(trim[f"t{bit}"])
         rect(core, MET2, port[0], port[3], port[2], top)
-        label(core, MET2, f"t{bit}", port[0], top - 1.0, port[2], top)
+        pins[f"t{bit}"] = (MET2, (port[0], top - 1.0, port[2], top))
     for net in ("en", "tmode", "tforce", "tsense_p", "tsense_n", "pdrv", "pgate_top", "pcas", "ncas", "ngate"):
         port = box(bias[net])
         rect(core, MET3, port[0], port[3], port[2], top)
-        label(core, MET3, net.replace("_top", ""), port[0], top - 1.0, port[2], top)
+        pins[net.replace("_top", "")] = (MET3, (port[0], top - 1.0, port[2], top))
+    for net, (layer, area) in pins.items():
+        label(core, layer, net, *area)
     boundary(core, left, -1.0, width, top)
-    return core
+    return core, pins
 
 
 if __name__ == "__main__":
