@@ -4,17 +4,24 @@
 XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ANTENNA DIODES
+XDen vss en sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+XDvcmi vss vcmi sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
+
 * CORE CURRENT COPIES
 * Each unit is one M1 unit (w=7.6 l=4) with 5 um of pcas cascode, the core's own density, so each
 * carries an eighth of the core current at M1's drain voltage.
 XMpa1 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpa2 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpa3 pa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
-XMca wtop pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Each cascode is drawn as fingers of 7.5 um, inside the kit's widest bin like the whole device.
+XMca1 wtop pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMca2 wtop pcas pa pa sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMpb1 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpb2 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpb3 pb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
-XMcb vcn pcas pb pb sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcb1 vcn pcas pb pb sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMcb2 vcn pcas pb pb sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMpr1 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpr2 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMpr3 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
@@ -23,14 +30,20 @@ XMpr5 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 p
 XMpr6 pr pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * srep sits near 1.3 V at ss, 0 C, 1.62 V, which puts this cascode at its triode edge. The replica
 * units then carry 98% of a unit, a shift of well under 1 mV in vcp.
-XMcr srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMcr1 srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMcr2 srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMcr3 srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMcr4 srep pcas pr pr sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * NMOS CASCODE GATE
 * MB2 is three quarters of an OTA NMOS cascode (w=27 l=1) at three quarters of its current.
 * MB1 shares its gate and is held in triode, and its W/L of 1 sets nb, and so the loads'
 * drains, about 60 mV above the loads' Vdsat at every corner. A larger margin costs the
 * window, a smaller one the loads' gain.
-XMb2 vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* MB2 is drawn as two fingers of 10 um, interdigitated with MS2's. MB1 and MS1 stay single
+* fingers side by side, because two fingers of 2 um fall in another bin and moved vcn 8 mV.
+XMb2a vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMb2b vcn vcn nb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMb1 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR REPLICA
@@ -49,9 +62,14 @@ XMr3 vss vcmi srep srep sky130_fd_pr__pfet_01v8_lvt w=1.9 l=1 ad=0.551 as=0.551 
 * W/L = 1.2 sets the margin for window and gain together. Less margin halves the short pair's
 * gm/gds.
 XMt xsh vcp srep srep sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMrc vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=37.5 l=2.5 ad=10.875 as=10.875 pd=75.58 ps=75.58
+XMrc1 vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMrc2 vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMrc3 vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMrc4 vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMrc5 vcp vcp xsh xsh sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * The sink copies MB2 and MB1, so it carries the same three units.
-XMs2 vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMs2a vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMs2b vcp vcn ns vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT COMMON-MODE REFERENCE
@@ -61,10 +79,64 @@ XMs1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 * resistors put vbn between them, so the outputs follow the window's middle from ss (0.54 V)
 * to fs, 85 C (0.36 V). Rtop is 10% longer than Rbot, which sets vbn about 15 mV under the
 * midpoint, where a plain OTA's gain error at the swing's peaks was least.
-XMtop vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMbot vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRtop wtop vbn vss sky130_fd_pr__res_high_po w=0.69 l=420
-XRbot vbn wbot vss sky130_fd_pr__res_high_po w=0.69 l=380
+XMtop1 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop2 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop3 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop4 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop5 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop6 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop7 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMtop8 vss vcp wtop wtop sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot1 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot2 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot3 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot4 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot5 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot6 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot7 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMbot8 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* Rtop and Rbot are drawn as 21 and 19 units of 18.92 um side by side, whose contact heads
+* bring each total within 0.02% of the single bodies of 420 um and 380 um.
+XRtop1 wtop rt1 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop17 rt16 rt17 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop18 rt17 rt18 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop19 rt18 rt19 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop20 rt19 rt20 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRtop21 rt20 vbn vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot1 vbn rb1 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot11 rb10 rb11 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot12 rb11 rb12 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot13 rb12 rb13 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot14 rb13 rb14 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot15 rb14 rb15 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot16 rb15 rb16 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot17 rb16 rb17 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot18 rb17 rb18 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
+XRbot19 rb18 wbot vss sky130_fd_pr__res_high_po w=0.69 l=18.92
 * Two copy units set MBOT's sink through a long NMOS mirror.
 XMq1 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
 XMq2 qn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.6 l=4 ad=2.204 as=2.204 pd=15.78 ps=15.78
@@ -80,16 +152,5 @@ XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMoff1 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff2 vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff3 vcp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-Cw_vbn vbn vss 20f
-Cw_wtop wtop vss 15f
-Cw_wbot wbot vss 15f
-Cw_vcn vcn vss 30f
-Cw_vcp vcp vss 30f
-Cw_srep srep vss 15f
-Cw_xsh xsh vss 10f
-Cw_pgate pgate vss 20f
-Cw_pcas pcas vss 15f
 
 .ends faltrim_biasgen
