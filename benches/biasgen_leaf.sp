@@ -39,16 +39,12 @@ let window_mv = (wtop - wbot)*1e3
 let vbn_v = v(vbn)
 let vcn_v = v(vcn)
 let vcp_v = v(vcp)
-let pgate_v = v(pgate)
-let pcas_v = v(pcas)
-let margin_mv = (v(xdut.srep) - v(xdut.xsh))*1e3
+let pair_vsd_mv = (v(xdut.srep) - v(xdut.xsh))*1e3
 echo "vbn_offset_mv = $&vbn_offset_mv"
 echo "window_mv = $&window_mv"
 echo "vbn_v = $&vbn_v"
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
-echo "pgate_v = $&pgate_v"
-echo "pcas_v = $&pcas_v"
-echo "margin_mv = $&margin_mv"
+echo "pair_vsd_mv = $&pair_vsd_mv"
 .endc
 .end

@@ -48,7 +48,7 @@ def fingers(kind, w, length, count, source, drain, gate):
     return device(kind, w, [length] * count, nets, gate)
 
 
-def row(cell, x, y, groups, buses, gate_lines, taps="above"):
+def row(cell, x, y, groups, buses, gate_lines):
     """Groups of devices left to right from x, gates down to met2 lines below the row, strips up
     to met2 buses above it. A group with a well gets an n-tap above its buses, on its body net.
     Returns the met2 boxes to join to the trunks, the row's right edge and its top."""
@@ -115,7 +115,8 @@ def row(cell, x, y, groups, buses, gate_lines, taps="above"):
     boxes = {}
     for net, (low, high) in list(bus.items()) + list(lines.items()):
         boxes.setdefault(net, []).append((min(reach[net]) - 0.3, max(reach[net]) + 0.3, low, high))
-    return boxes, right, tap_low + 0.35 if taps else bus_low + len(buses) * BUS_PITCH
+    wells = any(well for well, _ in groups)
+    return boxes, right, tap_low + 0.35 if wells else bus_low + len(buses) * BUS_PITCH
 
 
 def resistors(cell, x, y):
@@ -176,7 +177,7 @@ def draw():
     found, n_right, n_top = row(cell, left, n_base + 1.0,
                                 [(None, pair2), (None, pair1), (None, bottom), (None, mirror), (None, switches)],
                                 ["vss", "nb", "ns", "vcn", "vcp", "wbot", "vdd", "qn", "enb", "vbn"],
-                                ["vcn", "qn", "en", "enb"], taps=None)
+                                ["vcn", "qn", "en", "enb"])
     tap(cell, inner + 0.3, n_base, n_right, n_base + 0.41, "p")
     rect(cell, MET1, inner - 0.1, n_base + 0.06, inner + 0.4, n_base + 0.35)
     rect(cell, PSDM, inner - 0.1, n_base - IMPLANT, inner + 0.4, n_base + 0.41 + IMPLANT)
