@@ -494,6 +494,14 @@ def mirror_bias(cell, x, y):
     resistor(cell, x + 94.0, y + 1.2, 62.58)
     resistor(cell, x + 95.2, y + 10.08, 51.96)
     resistor_implants(cell, x + 94.0, y + 1.2, x + 95.2 + RES_WIDTH, y + 1.2 + 62.58 + 2 * RES_HEAD)
+    # a substrate tie beside them, in li, tied where the mirror rails reach it
+    rect(cell, TAP, x + 93.0, y + 1.2, x + 93.41, y + 67.6)
+    rect(cell, PSDM, x + 93.0 - IMPLANT, y + 1.2 - IMPLANT, x + 93.8, y + 67.6 + IMPLANT)
+    rect(cell, LI, x + 93.0, y + 1.2, x + 93.41, y + 67.6)
+    cuts(cell, LICON, x + 93.12, y + 1.4, x + 93.29, y + 67.4, 0.17, 0.17)
+    for rail in rails.values():
+        rect(cell, MET1, x + 92.9, rail - 0.145, x + 93.41, rail + 0.145)
+        cuts(cell, MCON, x + 93.12, rail - 0.085, x + 93.29, rail + 0.085, 0.17, 0.19)
     stack(MET1, MET2, x + 94.345, line["ncas"])
     stack(MET1, MET2, x + 94.345, y + 67.2)
     to_trunk("ngate", x + 94.345, y + 67.2)
