@@ -1,6 +1,8 @@
 .subckt faltrim_startup vdd vss en pgate pcas ncas ngate
 
 * ENABLE
+* The kit diode at en's entry keeps the antenna ratio of its trunk on two small gates in bounds.
+XDen vss en sky130_fd_pr__diode_pw2nd_05v5 area=0.36 perim=2.4
 XMen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -41,10 +43,5 @@ XMdn kickon trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * VT and L = 2 keep their idle leakage into pgate and ncas small at ff and 85 C.
 XMk1 pgate kickon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMk2 ncas trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOADS
-Cw_kick kick vss 10f
-Cw_trig trig vss 5f
-Cw_kickon kickon vss 5f
 
 .ends faltrim_startup
