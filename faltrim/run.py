@@ -345,6 +345,35 @@ def header_temperature(header_text):
     raise BenchError("the header has no readable .temp line")
 
 
+def holds_macro(netlist_path):
+    """Whether the netlist holds the macro itself, extracted as one cell."""
+    return re.search(r"^\s*\.subckt\s+faltrim\s", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE) is not None
+
+
+def without_top_cell(deck_text, decks=ROOT / "benches"):
+    """Return the deck with its fixture written in place, less the fixture's include of the top cell.
+
+    The macro extracted as one cell takes the schematic top cell's place, and ngspice would
+    otherwise read two subcircuits named faltrim.
+    """
+    out, found = [], False
+    for line in deck_text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).name == "fixture.spice":
+            fixture = Path(decks) / "fixture.spice"
+            kept = [row for row in fixture.read_text().splitlines()
+                    if not (row.split()[:1] == [".include"] and Path(row.split()[-1]).name == "faltrim.spice")]
+            if len(kept) != len(fixture.read_text().splitlines()) - 1:
+                raise BenchError(f"{fixture} does not include the top cell once")
+            out.extend(kept)
+            found = True
+        else:
+            out.append(line)
+    if not found:
+        raise BenchError("the deck includes no fixture, so its top cell cannot be left out")
+    return "\n".join(out) + "\n"
+
+
 def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "benches", parameters=None):
     """Run benches/BENCH.sp at a code in its own ngspice process and return its figures."""
     folder = Path(folder)
@@ -353,7 +382,10 @@ def run_deck(bench, code, header_path, netlist_path, folder, decks=ROOT / "bench
         raise BenchError(f"{deck} does not exist")
     includes = [f".include {Path(netlist_path).resolve()}"]
     names = header_parameters(Path(header_path).read_text())
-    text = compose_deck(deck.read_text(), Path(header_path).resolve(), includes, code, names, parameters)
+    deck_text = deck.read_text()
+    if holds_macro(netlist_path):
+        deck_text = without_top_cell(deck_text, decks)
+    text = compose_deck(deck_text, Path(header_path).resolve(), includes, code, names, parameters)
     (folder / f"{bench}.sp").write_text(text)
     log = folder / f"{bench}.log"
     with open(log, "w") as output:

@@ -8,6 +8,7 @@ from faltrim.run import (
     BenchError,
     compose_deck,
     header_parameters,
+    holds_macro,
     parse_figures,
     post_loop,
     post_settling,
@@ -15,6 +16,7 @@ from faltrim.run import (
     post_whole,
     read_columns,
     run_deck,
+    without_top_cell,
 )
 from faltrim.session import SpiceError
 
@@ -192,3 +194,27 @@ def test_run_deck(tmp_path):
     assert (run / "divider.log").exists()
     with pytest.raises(SpiceError):
         run_deck("broken", 17, header, netlist, run, benches)
+
+
+# MACRO EXTRACTED AS ONE CELL
+def test_holds_macro(tmp_path):
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(".subckt faltrim_core vdd vss\n.ends faltrim_core\n")
+    macro = tmp_path / "macro.spice"
+    macro.write_text("* extracted\n.SUBCKT faltrim vdd vss en\n.ends faltrim\n")
+    assert not holds_macro(leaves)
+    assert holds_macro(macro)
+
+
+def test_without_top_cell_inlines_the_fixture(tmp_path):
+    (tmp_path / "fixture.spice").write_text(".include cells/faltrim.spice\nVcm cm 0 0.6\n")
+    deck = "title\n.include benches/fixture.spice\nXdut a b faltrim\n.end\n"
+    assert without_top_cell(deck, tmp_path) == "title\nVcm cm 0 0.6\nXdut a b faltrim\n.end\n"
+
+
+def test_without_top_cell_needs_the_fixture(tmp_path):
+    (tmp_path / "fixture.spice").write_text("Vcm cm 0 0.6\n")
+    with pytest.raises(BenchError):
+        without_top_cell("title\n.include benches/fixture.spice\n.end\n", tmp_path)
+    with pytest.raises(BenchError):
+        without_top_cell("title\nXdut a b faltrim\n.end\n", tmp_path)
