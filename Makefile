@@ -26,11 +26,15 @@ signoff: gds
 plots:
 	python3 doc/plot_datasheet.py
 
-gds: build/layout/faltrim_core.gds
+gds: build/layout/faltrim_core.gds build/layout/faltrim_mirror.gds
 
 build/layout/faltrim_core.gds: layout/faltrim_core.py
 	@python3 -c "import klayout.db" 2>/dev/null || { echo "make: the klayout Python module is missing (pip install klayout)" >&2; exit 1; }
 	python3 layout/faltrim_core.py $@
+
+build/layout/faltrim_mirror.gds: layout/faltrim_mirror.py layout/faltrim_core.py layout/primitives.py
+	@python3 -c "import klayout.db" 2>/dev/null || { echo "make: the klayout Python module is missing (pip install klayout)" >&2; exit 1; }
+	python3 layout/faltrim_mirror.py $@
 
 layout: gds
 	@for tool in magic netgen; do command -v $$tool >/dev/null || { echo "make layout: $$tool is not on PATH" >&2; exit 1; }; done

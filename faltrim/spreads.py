@@ -103,12 +103,13 @@ def spreads_deck(corner, samples, seed=None):
 
 # SIMULATION
 
+# The mirror draws the copy's cascode as eight fingers and the reference as two, each an instance.
 def copy_current(sample):
-    return f"@m.xmirror_{sample}.xmcopycas.msky130_fd_pr__pfet_01v8_lvt[id]"
+    return [f"@m.xmirror_{sample}.xmcopycas_{finger}.msky130_fd_pr__pfet_01v8_lvt[id]" for finger in range(1, 9)]
 
 
 def reference_current(sample):
-    return f"@m.xmirror_{sample}.xmref.msky130_fd_pr__nfet_01v8[id]"
+    return [f"@m.xmirror_{sample}.xmref_{finger}.msky130_fd_pr__nfet_01v8[id]" for finger in range(1, 3)]
 
 
 def read_raw(session, samples):
@@ -118,8 +119,8 @@ def read_raw(session, samples):
     for sample in range(samples):
         raw["core_offset_mv"].append(1e3 * (value(f"m2_{sample}") - value(f"m1_{sample}")))
         raw["core_mirror_pct"].append(-value(f"em4_{sample}#branch") / CORE_CURRENT)
-        raw["copy_pct"].append(value(copy_current(sample)) / CORE_CURRENT)
-        reference = value(reference_current(sample))
+        raw["copy_pct"].append(sum(value(name) for name in copy_current(sample)) / CORE_CURRENT)
+        reference = sum(value(name) for name in reference_current(sample))
         for tap, units in enumerate(TAP_UNITS, start=1):
             raw[f"tap{tap}_pct"].append(-value(f"vtap{tap}_{sample}#branch") / (units * reference))
         raw["tail_pct"].append(value(f"vtail_{sample}#branch") / TAIL_CURRENT)

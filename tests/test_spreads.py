@@ -136,8 +136,8 @@ def test_units_are_those_of_the_cells():
     assert TRIM_UNIT in (cells / "faltrim_trim.spice").read_text()
     assert TAIL_UNIT in (ROOT / "benches" / "ota_telescopic.spice").read_text()
     mirror = MIRROR_CELL.read_text()
-    assert re.search(r"^XMcopycas \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8_lvt ", mirror, re.MULTILINE)
-    assert re.search(r"^XMref \S+ \S+ \S+ \S+ sky130_fd_pr__nfet_01v8 ", mirror, re.MULTILINE)
+    assert len(re.findall(r"^XMcopycas_[1-8] \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8_lvt ", mirror, re.MULTILINE)) == 8
+    assert len(re.findall(r"^XMref_[12] \S+ \S+ \S+ \S+ sky130_fd_pr__nfet_01v8 ", mirror, re.MULTILINE)) == 2
 
 
 def test_sample_has_every_unit_apart():

@@ -151,7 +151,7 @@ make setup test
 | `make test` | The unit tests (pytest) |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | The datasheet's plots, from the output of `make signoff` |
-| `make gds` | Writes the core's GDS, build/layout/faltrim_core.gds, from layout/faltrim_core.py |
+| `make gds` | Writes the GDS of the core and of the distribution mirror under build/layout/, from layout/faltrim_core.py and layout/faltrim_mirror.py |
 | `make layout` | The GDS, then `signoff run` on the drawn core and on the whole macro with the core extracted |
 | `make layout-plot` | The layout plot doc/layout.png, from the GDS |
 | `make yield` | The trim-yield record doc/trim_yield.rst and its histogram, from the model over 10 000 dies a corner |
