@@ -282,6 +282,19 @@ Kelvin reading low at ff and 85 C
    is judged there, where the reading is within 0.011% at every corner. The leakage stays in
    every normal-mode row at 85 C, which the extracted run meets.
 
+Drawn mirror
+------------
+
+NMOS rows 17 um from a substrate tie
+   The first floorplan of the distribution mirror tied the substrate only through its ring
+   and one p-tap strip above Rcas. That left the lower edge of the upper NMOS row 17.5 um
+   from the nearest tie. Magic's full rules failed it on LU.2 (NMOS diffusion within 15 um
+   of a p-tap) at 18 places, while the kit's KLayout deck passed it (``signoff run
+   signoff/faltrim_mirror.toml --only drc,lvs``). A p-tap strip now runs between each
+   cascode row and its buses. The strips carry li only, joined to the ring's, so the met1
+   risers of the sources and the cascode drains cross them, and every finger lies within
+   11 um of a tie.
+
 Model
 -----
 
