@@ -10,6 +10,7 @@ from faltrim import measure
 from faltrim.session import SpiceError, error_lines
 from faltrim.trim import (
     ROOT,
+    holds_macro,
     read_array,
     signoff_setup,
     trim_and_report,
@@ -343,11 +344,6 @@ def header_temperature(header_text):
             except ValueError:
                 break
     raise BenchError("the header has no readable .temp line")
-
-
-def holds_macro(netlist_path):
-    """Whether the netlist holds the macro itself, extracted as one cell."""
-    return re.search(r"^\s*\.subckt\s+faltrim\s", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE) is not None
 
 
 def without_top_cell(deck_text, decks=ROOT / "benches"):

@@ -177,6 +177,19 @@ def trim_header(header_text, temperature=TRIM_TEMPERATURE):
     return "\n".join(lines) + "\n"
 
 
+def holds_macro(netlist_path):
+    """Whether the netlist holds the macro itself, extracted as one flat cell."""
+    return re.search(r"^\s*\.subckt\s+faltrim\s", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE) is not None
+
+
+def inner_net(netlist_path, block, net):
+    """Return the name under which a deck around Xdut reads a net inside one of the macro's blocks.
+
+    The macro extracted as one cell is flat, and its extraction names a block's net block_net.
+    """
+    return f"xdut.{block}_{net}" if holds_macro(netlist_path) else f"xdut.{block}.{net}"
+
+
 def netlist_includes(netlist_path, top=ROOT / "cells" / "faltrim.spice"):
     """Return the .include lines for the cells, adding the top cell when the netlist lacks it.
 
@@ -184,7 +197,7 @@ def netlist_includes(netlist_path, top=ROOT / "cells" / "faltrim.spice"):
     """
     netlist_path = Path(netlist_path).resolve()
     lines = [f".include {netlist_path}"]
-    if not re.search(r"^\s*\.subckt\s+faltrim\s", netlist_path.read_text(), re.IGNORECASE | re.MULTILINE):
+    if not holds_macro(netlist_path):
         lines.append(f".include {Path(top).resolve()}")
     return lines
 
@@ -258,6 +271,7 @@ class Die:
         self.session.load(deck)
         self.code = None
         self.checked_temperature = False
+        self.rbot = inner_net(netlist_path, "xcore", "rbot")
 
     def set_code(self, code):
         if not 0 <= code <= LAST_CODE:
@@ -285,7 +299,7 @@ class Die:
     def true_resistance(self, code):
         """Return the resistance that the core sees, from its inner nets."""
         self.operate(code)
-        voltage = self.session.value("vdd") - self.session.value("xdut.xcore.rbot")
+        voltage = self.session.value("vdd") - self.session.value(self.rbot)
         return voltage / TEST_CURRENT
 
 

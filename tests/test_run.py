@@ -8,7 +8,6 @@ from faltrim.run import (
     BenchError,
     compose_deck,
     header_parameters,
-    holds_macro,
     parse_figures,
     post_loop,
     post_settling,
@@ -19,6 +18,7 @@ from faltrim.run import (
     without_top_cell,
 )
 from faltrim.session import SpiceError
+from faltrim.trim import holds_macro, inner_net
 
 from conftest import needs_ngspice
 
@@ -204,6 +204,8 @@ def test_holds_macro(tmp_path):
     macro.write_text("* extracted\n.SUBCKT faltrim vdd vss en\n.ends faltrim\n")
     assert not holds_macro(leaves)
     assert holds_macro(macro)
+    assert inner_net(leaves, "xcore", "rbot") == "xdut.xcore.rbot"
+    assert inner_net(macro, "xcore", "rbot") == "xdut.xcore_rbot"
 
 
 def test_without_top_cell_inlines_the_fixture(tmp_path):
