@@ -409,41 +409,197 @@ gm_tap1_mismatch at each corner at 0 C and 85 C by the record's check.
 
 .. image:: trim_yield.png
 
-Drawn core
-----------
+Layout
+------
 
-The core, faltrim_core with its trim array, is drawn by ``layout/faltrim_core.py``
-(``make gds``). The start-up, the distribution mirror and the bias generator are not drawn
-yet. The run ``signoff run signoff/faltrim_core.toml`` ends in SIGNOFF PASS. It finds no DRC
-error in the kit's KLayout deck or in Magic's full rules, and its LVS matches the core's
-schematic.
+Every block is drawn by a short klayout.db script of its own (``layout/faltrim_core.py``,
+``layout/faltrim_startup.py``, ``layout/faltrim_mirror.py`` and ``layout/faltrim_biasgen.py``),
+and the four share their device and via primitives through ``layout/primitives.py``.
+``layout/faltrim.py`` places the blocks and wires them into the top cell faltrim. ``make gds``
+writes every GDS and the macro's LEF under build/layout/.
+
+The core sits at the top of the macro, its pair array at its foot. Below it runs a routing
+channel, and below that a band holds the distribution mirror, the bias generator and the
+start-up side by side with their tops aligned. pgate, pcas, ncas, ngate and en leave the
+core's top edge, turn right and run down columns at the macro's right side into the channel,
+where each meets the blocks that use it. In the channel met2 runs only across and met3 only up
+and down. A vdd ring outside and a vss ring inside, each 3 um wide on met4, run round the
+macro and are labelled on every side. Each block's met4 rails join them, vdd passing under
+the vss ring on met3. Met5 is left for the chip's grid.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Result
-     - Source
-   * - Area of the drawn core
-     - 33 976 um² (190 um by 179 um)
-     - faltrim_core.area_um2 from the LVS run above
-   * - Kelvin reading at code 32, error against one reference unit
-     - within 0.011% (limit 0.25%)
-     - row kelvin_r32 of the run above, core extracted, at each corner at 27 C and 1.8 V
+   * - Cell
+     - Size
+     - Area
+     - Run
+   * - faltrim (macro)
+     - 307.1 um by 301.1 um
+     - 92 474 um²
+     - ``signoff run signoff/faltrim_macro.toml``
+   * - faltrim_core
+     - 193.1 um by 179.4 um
+     - 34 633 um²
+     - ``signoff run signoff/faltrim_core.toml``
+   * - faltrim_biasgen
+     - 122.1 um by 88.8 um
+     - 10 840 um²
+     - ``signoff run signoff/faltrim_biasgen.toml``
+   * - faltrim_mirror
+     - 129.3 um by 52.6 um
+     - 6 804 um²
+     - ``signoff run signoff/faltrim_mirror.toml``
+   * - faltrim_startup
+     - 23.8 um by 26.7 um
+     - 635 um²
+     - ``signoff run signoff/faltrim_startup.toml``
+
+Each area is the figure CELL.area_um2 of that cell's LVS run. The macro is twice the plan's
+estimate of about 46 000 um². The bias generator's band sets the band's height, and the
+columns at the right leave the space right of the core empty.
+
+Each of these five runs ends in SIGNOFF PASS. It finds no DRC error in the kit's KLayout
+deck or in Magic's full rules, its LVS matches the cell's schematic, and the one row of the
+cell holds at tt, ss and ff on the cell extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - Limit
+     - Result (extracted)
+   * - Kelvin reading at code 32 against one reference unit, 27 C and 1.8 V
+     - faltrim_core
+     - within 0.25%
+     - 0.004% to 0.010% over the three corners
+   * - Release current of the kick over the corner's running current
+     - faltrim_startup
+     - at most 33%
+     - 7.8% at tt, 6.2% at ss, 9.7% at ff
+   * - Tap 1 against four times a replica's reference current
+     - faltrim_mirror
+     - within 1%
+     - +0.045% at tt, -0.098% at ss, +0.416% at ff
+   * - vbn less the middle of the window's ends, wtop and wbot
+     - faltrim_biasgen
+     - -40 mV to +10 mV
+     - -13.7 mV at tt, -17.5 mV at ss, -8.1 mV at ff
+   * - Worst gm error of the four OTA pairs, whole bench after trim
+     - faltrim (macro)
+     - at most 10%
+     - 1.18% at tt, 1.77% at ss, 1.78% at ff
+
+The macro's row runs the whole bench on the macro extracted as one cell, so it carries the
+wiring between the blocks. Its planted fault takes tap 1 and tap 2 out to each other's pins,
+and LVS refuses it.
+
+Pins
+~~~~
+
+Every signal pin is a metal stub that reaches the macro's edge. The numbers are from
+build/layout/faltrim.lef, in um from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - x
+   * - vdd
+     - every side, outer ring
+     - met4
+     - 3 um wide ring at the edge
+   * - vss
+     - every side, inner ring, and between the bottom pins
+     - met4, met3
+     - 3 um wide ring 4 um in from the edge
+   * - itap1, itap2, itap3, itap4
+     - bottom
+     - met3
+     - 11.5, 15.5, 19.5 and 23.5 to 1 um more
+   * - vbn, vcn, vcp, vcmi
+     - bottom
+     - met3
+     - 238.7, 243.5, 248.3 and 253.1 to 1 um more
+   * - t0, t1, t2, t3, t4, t5
+     - top
+     - met2
+     - 24.27, 26.30, 28.77, 32.12, 37.23 and 45.86 to 0.5 um more
+   * - tsense_p, tsense_n, tforce
+     - top
+     - met3
+     - 110.1, 111.5 and 112.9 to 1 um more
+   * - en, tmode
+     - top
+     - met3
+     - 115.375 and 122.9 to 1 um more
+
+On the bottom edge a vss stub on met3 stands between every two neighbouring pins, so that no
+two tap or bias lines run side by side.
+
+Views
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Layout
+     - build/layout/faltrim.gds
+     - ``make gds``, from ``layout/faltrim.py``
+   * - Abstract
+     - build/layout/faltrim.lef
+     - ``make gds``, Magic's ``lef write`` from the GDS, judged by signoff's lef check
+   * - Netlist
+     - cells/faltrim.spice and the four blocks' subcircuits in cells/
+     - hand-written
+   * - Verilog blackbox
+     - cells/faltrim.v, power pins under USE_POWER_PINS
+     - hand-written
+   * - Symbol
+     - cells/faltrim.sym (xschem), pins in the netlist's port order
+     - ``make symbol`` (``python3 -m faltrim.symbol``)
+
+Matching and ties
+~~~~~~~~~~~~~~~~~
 
 M1 and M2 stand in two equal rows of M2, M1, M2, M1, M2 (4, 2, 8, 2 and 4 units), so both
 centroids sit at the array's centre. Each group lies in a well of its own (M2's at rbot,
 M1's at vdd) and ends in a shorted dummy unit inside that well, so every active unit has a
 gate at the unit pitch on both sides and is at least one pitch from a well edge. Every unit
-is one finger of 7.6 um by 4 um with its source on the left. The NMOS mirror is ABBA in
-each of two rows. The 67 units of the trim array stand in one row with two dummies at each
-end, the MSB shunt at the centre and every other group split evenly about it. The Kelvin
-switches join tsense_p and tsense_n to R_main's own end nodes by wires that carry no core
-current.
+is one finger of 7.6 um by 4 um with its source on the left. The core's NMOS mirror is ABBA
+in each of two rows, 3 um from the nearest well, with n3 and n4 over the row taps rather
+than over the gates. The 67 units of the trim array stand in one row with two dummies at
+each end, the MSB shunt at the centre and every other group split evenly about it. The
+Kelvin switches join tsense_p and tsense_n to R_main's own end nodes by wires that carry no
+core current.
+
+The PMOS copies of the mirror and of the generator use M1's unit, pitch, dummies and well
+margins. The mirror's reference and tap units are two fingers of 7.5 um by 10 um each,
+sharing a drain between two sources, in two rows that end in dummies. Taps 1 and 2 share the
+rows' centre, and the reference sits half a row pitch off it, over a dummy. The generator's
+two resistors are one row of equal units with dummies at the ends, Rtop's units to the left
+and Rbot's to the right.
+
+Every block has a p-tap ring on vss and an n-tap on every well. Every NMOS gate lies within
+12.5 um of a p-tap and every PMOS gate within 14.6 um of an n-tap. The trim row's centre lies
+42 um from its ring, because the kit keeps diffusion 0.48 um from the resistor poly, the
+whole gap between units.
+
+A kit antenna diode (sky130_fd_pr__diode_pw2nd_05v5, 0.36 um²) sits where each gate-only
+input enters its block: en in every block, tmode and t5 .. t0 in the core and vcmi in the
+generator. **No tool ran antenna rules.** signoff's DRC leaves them aside, and Magic's
+antennacheck was not run on these cells.
 
 .. image:: layout.png
 
-The layout plot is drawn by ``doc/plot_layout.py`` from the GDS that ``make gds`` writes.
+The layout plot is drawn by ``doc/plot_layout.py`` (``make layout-plot``) from the macro's
+GDS that ``make gds`` writes.
 
 Crossed corners
 ---------------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure that we met while building the schematic, drawing the core or
+Each note below is a failure that we met while building the schematic, drawing the blocks or
 fitting the model, with its cause and the fix that is now in the cells, the layout script,
 the benches or the model.
 Figures come from ``signoff sim`` runs of the schematic at the corner named, unless a note
@@ -294,6 +294,39 @@ NMOS rows 17 um from a substrate tie
    cascode row and its buses. The strips carry li only, joined to the ring's, so the met1
    risers of the sources and the cascode drains cross them, and every finger lies within
    11 um of a tie.
+
+Drawn macro
+-----------
+
+The release bench read the start-up's devices by name
+   The release deck read the kick devices' and the sense units' currents as
+   ``@m.xdut.xstartup.xmk1`` and the like. A drawn start-up is extracted with its devices
+   renumbered, so the deck would have stopped the moment the start-up got its layout. The
+   deck now places the four blocks one by one, as the top cell joins them, and the start-up
+   meets pgate and ncas through ammeters, whose currents are the kick devices' own. It meets
+   ngate through a resistor that alter opens, so the current that holds kick reads the sense
+   units less the pull-up, and then the pull-up alone. On the schematic at tt the margin
+   reads 15.955 both ways. The leakage reads 1.25 pA against 0.079 pA from the device,
+   because the net also carries the kick devices' drain junctions.
+
+A schematic patch no longer planted the start-up fault
+   The planted fault startup_cascodes swapped the kick devices' drains in the start-up's
+   schematic alone. With the start-up drawn, every row of signoff/faltrim.toml simulates its
+   extraction, so the patch would have changed nothing that runs. The patch now swaps the
+   two pins in the layout script as well, and the fault rebuilds the start-up's GDS.
+
+The macro's trim could not find rbot
+   The first run of signoff/faltrim_macro.toml gave no value at any corner, because the trim
+   search reads the core's rbot as ``xdut.xcore.rbot`` and the macro, extracted as one flat
+   cell, names that net ``xcore_rbot``. The search now takes the flat name whenever the
+   netlist holds faltrim itself, and the whole bench leaves out the schematic top cell there.
+
+Shared columns over a leaf's pins
+   The first top cell ran the columns of pgate, pcas, ncas, ngate and en down just right of
+   the core. A scratch run with placeholder leaves put a leaf's pin, rising to a higher
+   track, under another net's column, and Magic and KLayout both found met3 too close. The
+   columns now run right of every block, which makes the macro wider, and met2 runs only
+   across the channel and met3 only up and down.
 
 Model
 -----

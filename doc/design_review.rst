@@ -259,8 +259,14 @@ extracted.
      - Serious (layout)
      - A p-tap ring on vss round the pair array, the resistor row and the mirror, and n-tap
        rings on the wells where the rules allow.
-     - Not yet covered. The rings belong to the drawing of the whole macro, which has not
-       started, and layout_substrate_ties stands on the pending list.
+     - Every drawn block has a p-tap ring on vss round its matched devices and resistors and
+       an n-tap on every well. Measured on the GDS of ``make gds``, every NMOS gate of the
+       macro lies within 12.5 um of a p-tap, every PMOS gate within 14.6 um of an n-tap, and
+       the edge of every core well within 14.3 um of a p-tap (from 92 um). The trim row's
+       centre stays 42 um from its ring (from 96 um), because the row is 83 um wide and the kit
+       keeps any diffusion 0.48 um from the resistor poly, the whole gap between units. Magic's
+       full rules, which hold every NMOS diffusion within 15 um of a p-tap (LU.2), pass in
+       every block's run and in the macro's.
    * - R27
      - en's met3 trunk of about 124 um ends on two gates with 0.213 um² between them, a
        side-wall antenna ratio near 990 against the kit's 400 by hand, and no tool checks
@@ -268,16 +274,23 @@ extracted.
      - Minor (layout)
      - A kit antenna diode at every gate-only input of every drawn block (en, tmode, t5 .. t0,
        vcmi), and the datasheet says that no tool ran antenna rules.
-     - Not yet covered. The diodes belong to the drawing of the whole macro, which has not
-       started, and layout_antenna_diodes stands on the pending list.
+     - A sky130_fd_pr__diode_pw2nd_05v5 of 0.36 um² sits where each of en, tmode and t5 .. t0
+       enters the core, where en enters the start-up, the mirror and the generator, and where
+       vcmi enters the generator, each inside a p-tap ring. The diodes are in the schematics,
+       so LVS of each block and of the macro matches them. No tool ran antenna rules, and
+       the datasheet says so.
    * - R28
      - A well edge 1.5 um above the core mirror lies under 13.9 um of M3's gate length but
        8.8 um of M4's, and M3 carries 1.46% of gm per 1% of current. The n3 and n4 lines cover
        10% and 14% of the two gate areas.
      - Minor (layout)
      - At least 3 um from the mirror rows to any well, and n3 and n4 routed beside the rows.
-     - Not yet covered. The new spacing belongs to the drawing of the whole macro, which has
-       not started, and layout_mirror_wells stands on the pending list.
+     - The core's mirror rows now start 3.0 um above the cascode wells and end 5 um below the
+       mode logic's wells. Each row's tap is drawn in li, so the drains rise across it on met1,
+       and n3 and n4 run on met2 over the row taps. They cross no active gate, and the two
+       met3 risers to the cascodes cross only the rows' end dummies. The distribution
+       mirror's NMOS rows keep 3 um from every well too. Shown in the layout script and its
+       plot, and by LVS of the core.
    * - R29
      - A tap current read at one transient point may carry trapezoidal ringing, seen as
        ±0.5 uA between 20 ns points in a deck that stepped the trim code, and the whole bench
