@@ -56,9 +56,16 @@ def draw():
     band_right = x - LEAF_GAP
     core_pins, core_area = place(top, core, core_ports, start, core_bottom)
     core_top = core_area[3]
-    # The columns pass right of the core and of every leaf, so that no leaf's pin lies under them.
-    columns = {net: max(core_area[2], band_right) + 2.0 + index * COLUMN_PITCH for index, net in enumerate(SHARED)}
-    inside_right = columns[SHARED[-1]] + COLUMN_WIDTH / 2 + 1.0
+    # The columns pass right of the core, each stepped clear of the leaves' pins below it, since a
+    # pin rising to a higher track would meet a column of another net on met3.
+    pins = [ports[net][1] for ports, _ in placed for net in SHARED if net in ports]
+    columns, x = {}, core_area[2] + 2.0
+    for net in SHARED:
+        while any(pin[0] - 0.5 < x + COLUMN_WIDTH / 2 and x - COLUMN_WIDTH / 2 < pin[2] + 0.5 for pin in pins):
+            x += 0.2
+        columns[net] = x
+        x += COLUMN_PITCH
+    inside_right = max(band_right, columns[SHARED[-1]] + COLUMN_WIDTH / 2 + 1.0)
     turns = {"pgate": core_top + 1.0, "pcas": core_top + 2.2, "ngate": core_top + 3.4, "ncas": core_top + 4.6,
              "en": core_top + 5.8}
     inside_top = core_top + 7.0
@@ -117,8 +124,9 @@ def draw():
         rect(top, MET3, column - COLUMN_WIDTH / 2, track, column + COLUMN_WIDTH / 2, turn + TRACK_WIDTH)
         via(top, MET2, MET3, column - COLUMN_WIDTH / 2, track, column + COLUMN_WIDTH / 2, track + TRACK_WIDTH)
         users = [ports[net][1] for ports, _ in placed if net in ports]
-        reach = min(pin[0] for pin in users)
-        rect(top, MET2, reach, track, column + COLUMN_WIDTH / 2, track + TRACK_WIDTH)
+        left = min([pin[0] for pin in users] + [column - COLUMN_WIDTH / 2])
+        right = max([pin[2] for pin in users] + [column + COLUMN_WIDTH / 2])
+        rect(top, MET2, left, track, right, track + TRACK_WIDTH)
         for pin in users:
             rect(top, MET3, pin[0], pin[3], pin[2], track + TRACK_WIDTH)
             via(top, MET2, MET3, pin[0], track, pin[2], track + TRACK_WIDTH)
