@@ -178,8 +178,12 @@ def trim_header(header_text, temperature=TRIM_TEMPERATURE):
 
 
 def holds_macro(netlist_path):
-    """Whether the netlist holds the macro itself, extracted as one flat cell."""
-    return re.search(r"^\s*\.subckt\s+faltrim\s", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE) is not None
+    """Whether the netlist holds the macro itself extracted as one flat cell, a faltrim that places
+    no faltrim_core."""
+    text = Path(netlist_path).read_text()
+    defined = re.search(r"^\s*\.subckt\s+faltrim\s", text, re.IGNORECASE | re.MULTILINE)
+    placed = re.search(r"^\s*x\S*\s.*\sfaltrim_core\s*$", text, re.IGNORECASE | re.MULTILINE)
+    return defined is not None and placed is None
 
 
 def inner_net(netlist_path, block, net):

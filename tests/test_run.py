@@ -202,7 +202,10 @@ def test_holds_macro(tmp_path):
     leaves.write_text(".subckt faltrim_core vdd vss\n.ends faltrim_core\n")
     macro = tmp_path / "macro.spice"
     macro.write_text("* extracted\n.SUBCKT faltrim vdd vss en\n.ends faltrim\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt faltrim vdd vss en\nXcore vdd vss en faltrim_core\n.ends faltrim\n")
     assert not holds_macro(leaves)
+    assert not holds_macro(schematic)
     assert holds_macro(macro)
     assert inner_net(leaves, "xcore", "rbot") == "xdut.xcore.rbot"
     assert inner_net(macro, "xcore", "rbot") == "xdut.xcore_rbot"
