@@ -95,8 +95,9 @@ XMbot5 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=1
 XMbot6 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMbot7 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMbot8 vdd vcn wbot vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* Rtop and Rbot are drawn as 21 and 19 units of 18.92 um side by side, whose contact heads
-* bring each total within 0.02% of the single bodies of 420 um and 380 um.
+* Rtop and Rbot are drawn as 21 and 19 units of 18.92 um, alternating in one row about a shared
+* centroid, whose contact heads bring each total within 0.02% of the single bodies of 420 um and
+* 380 um.
 XRtop1 wtop rt1 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
 XRtop2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
 XRtop3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=18.92
