@@ -443,8 +443,8 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - 34 633 um²
      - ``signoff run signoff/faltrim_core.toml``
    * - faltrim_biasgen
-     - 122.1 um by 88.8 um
-     - 10 840 um²
+     - 110.6 um by 51.8 um
+     - 5 734 um²
      - ``signoff run signoff/faltrim_biasgen.toml``
    * - faltrim_mirror
      - 129.3 um by 52.6 um
@@ -456,7 +456,7 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - ``signoff run signoff/faltrim_startup.toml``
 
 Each area is the figure CELL.area_um2 of that cell's LVS run. The macro is twice the plan's
-estimate of about 46 000 um². The bias generator's band sets the band's height, and the
+estimate of about 46 000 um². The distribution mirror sets the band's height, and the
 columns at the right leave the space right of the core empty.
 
 Each of these five runs ends in SIGNOFF PASS. It finds no DRC error in the kit's KLayout
@@ -582,9 +582,24 @@ core current.
 The PMOS copies of the mirror and of the generator use M1's unit, pitch, dummies and well
 margins. The mirror's reference and tap units are two fingers of 7.5 um by 10 um each,
 sharing a drain between two sources, in two rows that end in dummies. Taps 1 and 2 share the
-rows' centre, and the reference sits half a row pitch off it, over a dummy. The generator's
-two resistors are one row of equal units with dummies at the ends, Rtop's units to the left
-and Rbot's to the right.
+rows' centre, and the reference sits half a row pitch off it, over a dummy. 
+The generator's copy units (3 of pa, 3 of pb, 6 of pr and 2 of qn) stand in one row of M1's
+unit and pitch between two dummies. Every group is mirrored about the row's centre except
+the centre pair, which holds one unit of pa and one of pb. The centroids of pr and qn
+therefore sit at the row's centre, and those of pa and pb a sixth of a unit either side of
+it, the nearest that three units allow. MB2 and MS2 are interdigitated (ABBA) between
+dummies. MB1 and MS1 stay single fingers of 4 um by 4 um side by side between dummies,
+because two fingers of 2 um fall in another model bin and moved vcn by 8 mV. Rtop's 21 units
+and Rbot's 19 alternate in one row with two dummies at each end. The pattern is mirrored
+about the row's centre except for the centre pair, so the two centroids lie 0.05 unit
+(0.06 um) apart, and a gradient along the row leaves the ratio that sets vbn unchanged to
+first order.
+
+The generator stands in three bands within the mirror's height: the copy row with its
+cascodes on top, the NMOS mirror, MBOT and the PMOS replicas in the middle, and the resistor
+row, the MIM and the MB and MS pairs at the foot. Each row's nets run on short met2 tracks
+above it and meet on met3 columns over the devices, and every NMOS row stays 3 um from the
+nearest well.
 
 Every block has a p-tap ring on vss and an n-tap on every well. Every NMOS gate lies within
 12.5 um of a p-tap and every PMOS gate within 14.6 um of an n-tap. The trim row's centre lies
