@@ -5,36 +5,39 @@ import klayout.db as db
 
 from faltrim_core import UNIT_LENGTH, UNIT_PITCH, UNIT_WIDTH, WELL_GAP
 from primitives import (
-    LI, LICON, LVTN, MET1, MET2, MET3, MET4, NWELL, PSDM, RES_HEAD, SD, TAP, WELL, antenna_diode, boundary, cuts,
+    LI, LICON, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, RES_HEAD, SD, TAP, WELL, antenna_diode, boundary, cuts,
     gate_metal, label, layout, mos, nm, rect, resistor, resistor_implants, ring, tap, via,
 )
 
 # NMOS ROWS
-# Each unit is two fingers of 7.5/10 that share their drain between two source strips, so its
-# fingers carry current both ways. Taps 1 and 2 are centred on the array. The reference takes the
-# centre of the upper row, half a row pitch off that centre, over a shorted dummy unit. Taps 3
-# and 4 sit one unit either side of the centre, point-symmetric to each other.
+# Each unit is one finger of 7.5/10 in each row, in columns point-symmetric about the centre
+# column, so every unit's centroid is the reference's. Row B is row A turned half a turn: row A's
+# fingers have their source on the left and row B's on the right, so every unit carries current
+# both ways. Each finger is a diffusion of its own, so no two units share a drain.
 FINGER_WIDTH, FINGER_LENGTH, DUMMY_LENGTH = 7.5, 10.0, 2.0
-ROW_B = ["1c", "4", None, "2b", "1d"]
-ROW_A = ["1a", "2a", "ref", "3", "1b"]
+FINGER_PITCH = 2 * SD + FINGER_LENGTH + 0.27
+ROW_A = ["1a", "2a", "3", "1b", "ref", "1c", "4", "2b", "1d"]
+ROW_B = ROW_A[::-1]
 DRAIN = {"1a": "itap1", "1b": "itap1", "1c": "itap1", "1d": "itap1", "2a": "itap2", "2b": "itap2",
          "3": "itap3", "4": "itap4", "ref": "nref"}
-CHANNEL = 2.0         # row B's diffusion to row A's, gate contacts of both between them
-CASCODE_GAP = 1.0     # a main row to its cascodes
+TIE_GAP = 0.5         # row B to the ring under it, and row A to the p-tap strip over it
+CHANNEL = 2.4         # gate contacts of both rows and nref in li, under the sources' vss bus in met1
+TRACK_WIDTH, TRACK_PITCH = 0.37, 0.55
 CASCODE_WIDTH, CASCODE_LENGTH = 10.0, 1.0
 BUS_WIDTH, BUS_PITCH = 0.6, 1.0
-BUSES_A = ["itap1", "itap2", "itap3", "nref", "vss"]  # upward from row A's cascodes
-BUSES_B = ["itap2", "itap4", "itap1", "vss"]          # downward from row B's cascodes
+BUSES = ["itap1", "itap2", "itap4", "itap3"]  # upward over the cascodes; nref shares itap3's track
 
 # EDGES
 RING = 0.5            # boundary to the tap ring's outer edge
-LEFT = {"itap1": 3.0, "itap2": 7.0, "itap3": 11.0}    # met3 columns, centres
-ITAP4 = 15.0
-ROW_X = 13.0
+LEFT = {"itap1": 3.0, "itap2": 7.0, "itap3": 11.0, "itap4": 15.0}  # met3 columns, centres
+ROW_X = 16.0
 RIGHT = {"nref": 1.5, "ncas": 3.5, "vss": 5.5}        # met3 columns, left edges after the rows
+ROW_B_Y = RING + 0.41 + TIE_GAP
+ROW_A_Y = ROW_B_Y + FINGER_WIDTH + CHANNEL
 RCAS_LENGTH = 63.0
 
 # COPY ROW
+COPY_X = 13.0
 COPY_SLOTS = 10       # eight units between two shorted dummies
 
 
@@ -62,21 +65,84 @@ def stack(cell, lower, upper, cx, cy, half=0.2):
     via(cell, lower, upper, cx - half, cy - half, cx + half, cy + half)
 
 
+def fingers():
+    """Each main finger as its unit, its row, and the lower left corner of its diffusion."""
+    first = ROW_X + 2 * SD + DUMMY_LENGTH + 0.27
+    return [(unit, row, first + column * FINGER_PITCH, y)
+            for units, row, y in ((ROW_A, "A", ROW_A_Y), (ROW_B, "B", ROW_B_Y))
+            for column, unit in enumerate(units)]
+
+
 def draw():
     mirror = layout.create_cell("faltrim_mirror")
     ports = {}
-    lengths = [DUMMY_LENGTH] + [FINGER_LENGTH] * 10 + [DUMMY_LENGTH]
 
-    # VERTICAL PLAN
-    bus_b = {net: 2.0 + (len(BUSES_B) - 1 - index) * BUS_PITCH for index, net in enumerate(BUSES_B)}
-    tie_b = bus_b["itap2"] + BUS_WIDTH + 0.5              # p-tap strip under row B's cascodes
-    cascode_b = tie_b + 0.35 + 0.5                        # bottom of row B's cascodes
-    row_b = cascode_b + SD * 2 + CASCODE_LENGTH + CASCODE_GAP
-    row_a = row_b + FINGER_WIDTH + CHANNEL
-    cascode_a = row_a + FINGER_WIDTH + CASCODE_GAP
-    tie_a = cascode_a + 2 * SD + CASCODE_LENGTH + 0.5
-    bus_a = {net: tie_a + 0.35 + 0.5 + index * BUS_PITCH for index, net in enumerate(BUSES_A)}
-    rcas_y = bus_a["vss"] + BUS_WIDTH + 0.8
+    def middle(span):
+        return (span[0] + span[1]) / 2
+
+    # HORIZONTAL PLAN
+    dummy = 2 * SD + DUMMY_LENGTH
+    right = ROW_X + 2 * (dummy + 0.27) + len(ROW_A) * FINGER_PITCH - 0.27
+    width = right + RIGHT["vss"] + 1.0 + 2.0
+    column = {net: right + offset for net, offset in RIGHT.items()}
+
+    # MAIN ROWS
+    # Every finger's source is on its channel side in met1, and its drain on the other side
+    # with its unit's cascode. Row B's drains rise in met2 over row A's sources.
+    drains, sources = {}, []
+    for unit, row, x, y in fingers():
+        side = "bottom" if row == "A" else "top"
+        device = mos(mirror, x, y, FINGER_WIDTH, [FINGER_LENGTH], "nfet", bar=False, gate_side=side)
+        left_strip, right_strip = [middle(span) for span in device["strips"]]
+        source, drain = (left_strip, right_strip) if row == "A" else (right_strip, left_strip)
+        sources.append((row, source))
+        drains[unit, row] = drain
+    for row, y, side in (("A", ROW_A_Y, "bottom"), ("B", ROW_B_Y, "top")):
+        # one implant over the row, whose gaps are narrower than nsdm's spacing
+        rect(mirror, NSDM, ROW_X - 0.125, y - 0.125, right + 0.125, y + FINGER_WIDTH + 0.125)
+        for x, outer in ((ROW_X, 0), (right - dummy, 1)):
+            device = mos(mirror, x, y, FINGER_WIDTH, [DUMMY_LENGTH], "nfet", bar=False, gate_side=side)
+            strips = [middle(span) for span in device["strips"]]
+            sources.extend((row, c) for c in strips)
+            # gate to the outer strip in li, clear of the nref plate
+            c, (g, h) = strips[outer], device["gates"][0]
+            low, high = device["contact"]
+            if side == "bottom":
+                rect(mirror, LI, c - 0.085, low, c + 0.085, y)
+            else:
+                rect(mirror, LI, c - 0.085, y + FINGER_WIDTH, c + 0.085, high)
+            rect(mirror, LI, min(c - 0.085, g), low, max(c + 0.085, h), high)
+
+    # CHANNEL
+    low, high = ROW_B_Y + FINGER_WIDTH, ROW_A_Y
+    gates = [x + SD for _, _, x, _ in fingers()]
+    # nref plate over both rows' gate contacts
+    rect(mirror, LI, min(gates), low + 0.235, max(gates) + FINGER_LENGTH, high - 0.235)
+    # nref passes between the dummies' gate contacts to its column
+    rect(mirror, LI, max(gates), low + 0.6, column["nref"] + 1.0, high - 0.6)
+    via(mirror, LI, MET3, column["nref"], low + 0.95, column["nref"] + 1.0, high - 0.6)
+    nref_y = middle((low + 0.95, high - 0.6))
+    # One vss bus takes every source and leaves at the right end, its one point on vss.
+    rect(mirror, MET1, ROW_X - 0.02, low + 0.13, right + 0.5, high - 0.13)
+    for row, c in sources:
+        if row == "A":
+            rect(mirror, MET1, c - 0.16, high - 0.2, c + 0.16, ROW_A_Y + 0.05)
+        else:
+            rect(mirror, MET1, c - 0.16, low - 0.05, c + 0.16, low + 0.2)
+    exit_y = (low + 0.13, low + 0.73)
+    via(mirror, MET1, MET2, right - 0.5, exit_y[0], right + 0.5, exit_y[1])
+    rect(mirror, MET2, right - 0.5, exit_y[0], column["vss"] + 1.0, exit_y[1])
+    via(mirror, MET2, MET3, column["vss"], exit_y[0], column["vss"] + 1.0, exit_y[1])
+
+    # VERTICAL PLAN ABOVE THE ROWS
+    tie = ROW_A_Y + FINGER_WIDTH + TIE_GAP
+    lift = tie + 0.35 + 0.2                # row B's drain lines from met2 to met3
+    order = sorted(ROW_A, key=lambda unit: abs(drains[unit, "A"] - drains[unit, "B"]))
+    tracks = {unit: lift + 0.55 + index * TRACK_PITCH for index, unit in enumerate(order)}
+    cascode_y = max(tracks.values()) + TRACK_WIDTH + 0.3
+    gate_line = cascode_y + 2 * SD + CASCODE_LENGTH + 0.3
+    bus = {net: gate_line + 0.8 + index * BUS_PITCH for index, net in enumerate(BUSES)}
+    rcas_y = max(bus.values()) + BUS_WIDTH + 0.8
     track = rcas_y + 0.69 + 0.9                          # ncas from Rcas to its column
     strip = track + 0.4 + 0.6                            # p-tap strip
     copy_y = strip + 0.35 + 1.6
@@ -84,120 +150,46 @@ def draw():
     copy_tap = copy_y + UNIT_WIDTH + 2.8
     height = copy_tap + 0.35 + 0.18 + 1.3
 
-    # MAIN ROWS
-    rows = {}
-    for name, y, side in (("B", row_b, "top"), ("A", row_a, "bottom")):
-        rows[name] = mos(mirror, ROW_X, y, FINGER_WIDTH, lengths, "nfet", bar=False, gate_side=side)
-    right = rows["A"]["right"]
-    width = right + RIGHT["vss"] + 1.0 + 2.0
-    column = {net: right + offset for net, offset in RIGHT.items()}
-
-    def middle(span):
-        return (span[0] + span[1]) / 2
-
-    drains = {}
-    for name, units, y, side in (("B", ROW_B, row_b, "top"), ("A", ROW_A, row_a, "bottom")):
-        device = rows[name]
-        strips, gates = device["strips"], device["gates"]
-        low, high = device["contact"]
-        top = y + FINGER_WIDTH
-        up = name == "A"
-        # dummy gates to a strip on vss, the dummy unit's to its middle strip, clear of real heads
-        ties = [([0], 0), ([11], 12)]
-        if None in units:
-            k = units.index(None)
-            ties.append(([2 * k + 1, 2 * k + 2], 2 * k + 2))
-        for tied, source in ties:
-            c = middle(strips[source])
-            if side == "bottom":
-                rect(mirror, LI, c - 0.085, low, c + 0.085, y)
-            else:
-                rect(mirror, LI, c - 0.085, top, c + 0.085, high)
-            rect(mirror, LI, min(c - 0.085, gates[tied[0]][0]), low, max(c + 0.085, gates[tied[-1]][1]), high)
-        # gate bars of the real units
-        runs, start = [], None
-        for k, unit in enumerate(units + [None]):
-            if unit is not None and start is None:
-                start = k
-            if unit is None and start is not None:
-                runs.append((start, k - 1))
-                start = None
-        for first, last in runs:
-            gate_metal(mirror, device, gates[2 * first + 1][0], gates[2 * last + 2][1])
-        # sources and dummy drains to the vss bus beyond the cascodes
-        vss = bus_a["vss"] if up else bus_b["vss"]
-        sources = [0, 12] + [2 * k + 1 for k in range(6)]
-        if None in units:
-            sources.append(2 * units.index(None) + 2)
-        for index in sources:
-            c = middle(strips[index])
-            if up:
-                rect(mirror, MET1, c - 0.16, top - 0.03, c + 0.16, vss + BUS_WIDTH)
-            else:
-                rect(mirror, MET1, c - 0.16, vss, c + 0.16, y + 0.03)
-            via(mirror, MET1, MET2, c - 0.16, vss, c + 0.16, vss + BUS_WIDTH)
-        for k, unit in enumerate(units):
-            if unit is not None:
-                drains[name, unit] = middle(strips[2 * k + 2])
-
-    # nref joins the two rows' gate bars in the channel and leaves on met2 beside row A's dummy
-    gates_a, gates_b = rows["A"]["gates"], rows["B"]["gates"]
-    bar_b = rows["B"]["contact"][0] - 0.06
-    bar_a = rows["A"]["contact"][1] + 0.06
-    for gate in (2, 9):
-        c = middle(gates_b[gate])
-        rect(mirror, MET1, c - 0.2, bar_b, c + 0.2, bar_a)
-    nref_y = middle(rows["A"]["contact"])
-    c = middle(gates_a[10])
-    via(mirror, MET1, MET2, c - 0.16, nref_y - 0.16, c + 0.16, nref_y + 0.16)
-    rect(mirror, MET2, c - 0.16, nref_y - 0.2, column["nref"] + 1.0, nref_y + 0.2)
-    via(mirror, MET2, MET3, column["nref"], nref_y - 0.2, column["nref"] + 1.0, nref_y + 0.2)
+    # DRAIN TRACKS
+    # Each unit's two drains meet on a met2 track of its own between row A and the cascodes.
+    for unit in ROW_A:
+        upper, lower, y = drains[unit, "A"], drains[unit, "B"], tracks[unit]
+        rect(mirror, MET2, min(upper, lower) - 0.185, y, max(upper, lower) + 0.185, y + TRACK_WIDTH)
+        rect(mirror, MET1, upper - 0.16, ROW_A_Y + FINGER_WIDTH - 0.05, upper + 0.16, cascode_y + 0.2)
+        via(mirror, MET1, MET2, upper - 0.16, y + 0.025, upper + 0.16, y + TRACK_WIDTH - 0.025)
+        via(mirror, MET1, MET2, lower - 0.16, low - 0.35, lower + 0.16, low - 0.03)
+        rect(mirror, MET2, lower - 0.1, low - 0.35, lower + 0.1, lift + 0.37)
+        via(mirror, MET2, MET3, lower - 0.185, lift, lower + 0.185, lift + 0.37)
+        rect(mirror, MET3, lower - 0.185, lift, lower + 0.185, y + TRACK_WIDTH)
+        via(mirror, MET2, MET3, lower - 0.185, y, lower + 0.185, y + TRACK_WIDTH)
 
     # CASCODES
-    # Each sits over or under its own unit's drain, turned so that its width runs along the row.
-    gate_lines = {}
-    for (name, unit), x in drains.items():
-        if name == "A":
-            turned(mirror, cascode, x + CASCODE_WIDTH / 2, cascode_a, 1)
-            source, drain_strip = cascode_a + 0.145, cascode_a + 1.435
-            gate = (x + CASCODE_WIDTH / 2 + 0.32, cascode_a + SD + CASCODE_LENGTH / 2)
-            rect(mirror, MET1, x - 0.16, row_a + FINGER_WIDTH - 0.03, x + 0.16, source)
-            bus = bus_a[DRAIN[unit]]
-            rect(mirror, MET1, x - 0.16, drain_strip, x + 0.16, bus + BUS_WIDTH)
-        else:
-            top = cascode_b + 2 * SD + CASCODE_LENGTH
-            turned(mirror, cascode, x - CASCODE_WIDTH / 2, top, 3)
-            source, drain_strip = top - 0.145, top - 1.435
-            gate = (x - CASCODE_WIDTH / 2 - 0.32, top - SD - CASCODE_LENGTH / 2)
-            rect(mirror, MET1, x - 0.16, source, x + 0.16, row_b + 0.03)
-            bus = bus_b[DRAIN[unit]]
-            rect(mirror, MET1, x - 0.16, bus, x + 0.16, drain_strip)
-        via(mirror, MET1, MET2, x - 0.16, bus, x + 0.16, bus + BUS_WIDTH)
-        stack(mirror, MET1, MET2, *gate, half=0.16)
-        gate_lines.setdefault(name, []).append(gate)
-    for name, gates in gate_lines.items():
-        y = gates[0][1]
-        rect(mirror, MET2, min(g[0] for g in gates) - 0.2, y - 0.2, column["ncas"] + 1.0, y + 0.2)
-        via(mirror, MET2, MET3, column["ncas"], y - 0.2, column["ncas"] + 1.0, y + 0.2)
+    # One over each column of row A, turned so that its width runs along the row, its source
+    # on the riser from that column's drain and its gate contact at its right end.
+    outputs = {}
+    for unit in ROW_A:
+        x = drains[unit, "A"] + 0.3
+        turned(mirror, cascode, x, cascode_y, 1)
+        rect(mirror, MET1, x + 0.16, cascode_y + SD, x + 0.48, gate_line + 0.4)
+        via(mirror, MET1, MET2, x + 0.16, gate_line, x + 0.48, gate_line + 0.4)
+        outputs[unit] = x - CASCODE_WIDTH / 2
+    rect(mirror, MET2, min(outputs.values()) + CASCODE_WIDTH / 2, gate_line, column["ncas"] + 1.0, gate_line + 0.4)
+    via(mirror, MET2, MET3, column["ncas"], gate_line, column["ncas"] + 1.0, gate_line + 0.4)
 
     # BUSES AND COLUMNS
-    for row, buses in (("A", bus_a), ("B", bus_b)):
-        for net, low in buses.items():
-            ends = [x for (name, unit), x in drains.items() if name == row and DRAIN[unit] == net]
-            if net == "vss":
-                x1, x2, at = ROW_X, column["vss"] + 1.0, column["vss"]
-            elif net == "nref":
-                x1, x2, at = min(ends) - 0.16, column["nref"] + 1.0, column["nref"]
-            else:
-                at = LEFT[net] - 0.5 if net in LEFT else ITAP4 - 0.5
-                x1, x2 = at, max(ends) + 0.16
-            rect(mirror, MET2, x1, low, x2, low + BUS_WIDTH)
-            via(mirror, MET2, MET3, at, low, at + 1.0, low + BUS_WIDTH)
-    for net, c in LEFT.items():
-        rect(mirror, MET3, c - 0.5, 0, c + 0.5, bus_a[net] + BUS_WIDTH)
+    for unit, x in outputs.items():
+        y = bus["itap3"] if DRAIN[unit] == "nref" else bus[DRAIN[unit]]
+        rect(mirror, MET1, x - 0.16, cascode_y + 2 * SD + CASCODE_LENGTH - 0.3, x + 0.16, y + BUS_WIDTH)
+        via(mirror, MET1, MET2, x - 0.16, y, x + 0.16, y + BUS_WIDTH)
+    for net, y in bus.items():
+        ends = [x for unit, x in outputs.items() if DRAIN[unit] == net]
+        c = LEFT[net]
+        rect(mirror, MET2, c - 0.5, y, max(ends) + 0.16, y + BUS_WIDTH)
+        via(mirror, MET2, MET3, c - 0.5, y, c + 0.5, y + BUS_WIDTH)
+        rect(mirror, MET3, c - 0.5, 0, c + 0.5, y + BUS_WIDTH)
         ports[net] = (MET3, (c - 0.5, 0, c + 0.5, 1.0))
-    rect(mirror, MET3, ITAP4 - 0.5, 0, ITAP4 + 0.5, bus_b["itap4"] + BUS_WIDTH)
-    ports["itap4"] = (MET3, (ITAP4 - 0.5, 0, ITAP4 + 0.5, 1.0))
+    rect(mirror, MET2, outputs["ref"] - 0.16, bus["itap3"], column["nref"] + 1.0, bus["itap3"] + BUS_WIDTH)
+    via(mirror, MET2, MET3, column["nref"], bus["itap3"], column["nref"] + 1.0, bus["itap3"] + BUS_WIDTH)
 
     # RCAS
     # One unit, turned along the rows: nref at its right end, ncas at its left end.
@@ -220,18 +212,18 @@ def draw():
     for x1, x2 in ((RING, inner + 0.1), (width - inner - 0.1, width - RING)):
         rect(mirror, LI, x1, strip + 0.09, x2, strip + 0.26)
         rect(mirror, MET1, x1, strip + 0.03, x2, strip + 0.32)
-    # Strips beside both cascode rows keep every NMOS finger within 15 um of a tie. They carry li
-    # only, joined to the ring's, so the risers cross them on met1.
-    for y in (tie_a, tie_b):
-        rect(mirror, TAP, inner, y, width - inner, y + 0.35)
-        rect(mirror, PSDM, inner - 0.125, y - 0.125, width - inner + 0.125, y + 0.475)
-        cuts(mirror, LICON, inner + 0.12, y + 0.09, width - inner - 0.12, y + 0.26, 0.17, 0.17)
-        rect(mirror, LI, RING, y + 0.09, width - RING, y + 0.26)
+    # The ring's lower side under row B and a strip over row A keep every NMOS finger within
+    # 15 um of a tie, and give both rows the same surroundings. The strip carries li only,
+    # joined to the ring's, so the risers cross it on met1.
+    rect(mirror, TAP, inner, tie, width - inner, tie + 0.35)
+    rect(mirror, PSDM, inner - 0.125, tie - 0.125, width - inner + 0.125, tie + 0.475)
+    cuts(mirror, LICON, inner + 0.12, tie + 0.09, width - inner - 0.12, tie + 0.26, 0.17, 0.17)
+    rect(mirror, LI, RING, tie + 0.09, width - RING, tie + 0.26)
 
     # COPY ROW
     # M1's unit, pitch, dummies and well margins, every unit a diffusion of its own with its
     # source on the left.
-    start = ROW_X
+    start = COPY_X
     end = start + COPY_SLOTS * UNIT_PITCH - 0.27
     rect(mirror, PSDM, start - 0.125, copy_y - 0.125, end + 0.125, copy_y + UNIT_WIDTH + 0.125)
     rect(mirror, LVTN, start + SD - 0.18, copy_y - 0.18, end - SD + 0.18, copy_y + UNIT_WIDTH + 0.18)
@@ -337,10 +329,9 @@ def draw():
     ports["en"] = (MET3, (logic + 2.5, height - 1.0, logic + 3.5, height))
 
     # COLUMNS ON THE RIGHT
-    rect(mirror, MET3, column["nref"], nref_y - 0.2, column["nref"] + 1.0, n_y + 0.41)
-    lines = [gate[1] for gates in gate_lines.values() for gate in gates]
-    rect(mirror, MET3, column["ncas"], min(lines) - 0.2, column["ncas"] + 1.0, track + 0.4)
-    rect(mirror, MET3, column["vss"], bus_b["vss"], column["vss"] + 1.0, height)
+    rect(mirror, MET3, column["nref"], nref_y, column["nref"] + 1.0, n_y + 0.41)
+    rect(mirror, MET3, column["ncas"], gate_line, column["ncas"] + 1.0, track + 0.4)
+    rect(mirror, MET3, column["vss"], exit_y[0], column["vss"] + 1.0, height)
 
     # RAILS
     rect(mirror, MET4, 0, height - 4.5, width, height - 2.5)

@@ -14,28 +14,49 @@ MET3, MET4 = (70, 20), (71, 20)
 
 
 # UNIT ORDER
-def centre(name):
-    """Column and row of a tap's units, each unit at its drain, rows 0 (lower) and 1 (upper)."""
-    places = [(column, row) for row, units in enumerate((drawing.ROW_B, drawing.ROW_A))
-              for column, unit in enumerate(units) if unit is not None and drawing.DRAIN[unit] == name]
-    return sum(c for c, _ in places) / len(places), sum(r for _, r in places) / len(places)
+def centroids():
+    """Each unit's centroid of its fingers' gate centres, from the script's own placement."""
+    places = {}
+    for unit, _, x, y in drawing.fingers():
+        centre = (x + drawing.SD + drawing.FINGER_LENGTH / 2, y + drawing.FINGER_WIDTH / 2)
+        places.setdefault(unit, []).append(centre)
+    return {unit: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+            for unit, points in places.items()}
 
 
 def test_rows_hold_the_schematic_units():
-    units = [unit for unit in drawing.ROW_A + drawing.ROW_B if unit is not None]
-    assert sorted(units) == sorted(drawing.DRAIN)
-    counts = {net: sum(drawing.DRAIN[unit] == net for unit in units) for net in ("itap1", "itap2", "itap3", "itap4", "nref")}
+    units = [unit for unit, _, _, _ in drawing.fingers()]
+    assert sorted(set(units)) == sorted(drawing.DRAIN)
+    assert all(units.count(unit) == 2 for unit in drawing.DRAIN)
+    counts = {net: sum(drawing.DRAIN[unit] == net for unit in drawing.DRAIN) for net in ("itap1", "itap2", "itap3", "itap4", "nref")}
     assert counts == {"itap1": 4, "itap2": 2, "itap3": 1, "itap4": 1, "nref": 1}
 
 
-def test_taps_1_and_2_share_the_array_centre():
-    assert centre("itap1") == pytest.approx((2.0, 0.5))
-    assert centre("itap2") == pytest.approx((2.0, 0.5))
+def test_every_unit_has_one_finger_in_each_row():
+    for unit in drawing.DRAIN:
+        assert sorted(row for name, row, _, _ in drawing.fingers() if name == unit) == ["A", "B"], unit
 
 
-def test_taps_3_and_4_are_symmetric_about_the_centre():
-    (x3, y3), (x4, y4) = centre("itap3"), centre("itap4")
-    assert (x3 + x4) / 2 == pytest.approx(2.0) and (y3 + y4) / 2 == pytest.approx(0.5)
+def test_every_unit_shares_the_reference_centroid():
+    found = centroids()
+    for unit, centre in found.items():
+        assert centre == pytest.approx(found["ref"], abs=1e-6), unit
+
+
+def test_every_tap_shares_the_reference_centroid():
+    found = centroids()
+    for net in ("itap1", "itap2", "itap3", "itap4"):
+        units = [unit for unit in drawing.DRAIN if drawing.DRAIN[unit] == net]
+        x = sum(found[unit][0] for unit in units) / len(units)
+        y = sum(found[unit][1] for unit in units) / len(units)
+        assert (x, y) == pytest.approx(found["ref"], abs=1e-6), net
+
+
+def test_fingers_stand_apart_in_their_rows():
+    for row in ("A", "B"):
+        lefts = sorted(x for _, name, x, _ in drawing.fingers() if name == row)
+        extent = 2 * drawing.SD + drawing.FINGER_LENGTH
+        assert min(b - a for a, b in zip(lefts, lefts[1:])) >= extent + 0.27 - 1e-9
 
 
 # DRAWN CELL
