@@ -435,8 +435,8 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - Area
      - Run
    * - faltrim (macro)
-     - 307.1 um by 301.1 um
-     - 92 474 um²
+     - 305.4 um by 301.1 um
+     - 91 965 um²
      - ``signoff run signoff/faltrim_macro.toml``
    * - faltrim_core
      - 193.1 um by 179.4 um
@@ -447,8 +447,8 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - 10 840 um²
      - ``signoff run signoff/faltrim_biasgen.toml``
    * - faltrim_mirror
-     - 129.3 um by 52.6 um
-     - 6 804 um²
+     - 127.6 um by 49.3 um
+     - 6 294 um²
      - ``signoff run signoff/faltrim_mirror.toml``
    * - faltrim_startup
      - 23.8 um by 26.7 um
@@ -580,11 +580,16 @@ Kelvin switches join tsense_p and tsense_n to R_main's own end nodes by wires th
 core current.
 
 The PMOS copies of the mirror and of the generator use M1's unit, pitch, dummies and well
-margins. The mirror's reference and tap units are two fingers of 7.5 um by 10 um each,
-sharing a drain between two sources, in two rows that end in dummies. Taps 1 and 2 share the
-rows' centre, and the reference sits half a row pitch off it, over a dummy. The generator's
-two resistors are one row of equal units with dummies at the ends, Rtop's units to the left
-and Rbot's to the right.
+margins. The mirror's reference and tap units are two fingers of 7.5 um by 10 um each, one in
+each of two rows of nine. The rows read 1 2 3 1 R 1 4 2 1 over 1 2 4 1 R 1 3 2 1, each digit a
+finger of that tap and R one of the reference. A unit's two fingers stand in columns
+point-symmetric about the centre column, so the reference and every tap unit share one
+centroid. The lower row is the upper one turned half a turn, so each unit has one finger with
+its source on the left and one with its source on the right. Every finger is a diffusion of
+its own, so no two units share a drain, and each row ends in a shorted dummy at both ends.
+All sources meet one met1 bus between the rows, which joins vss at one point at its right end.
+The generator's two resistors are one row of equal units with dummies at the ends, Rtop's
+units to the left and Rbot's to the right.
 
 Every block has a p-tap ring on vss and an n-tap on every well. Every NMOS gate lies within
 12.5 um of a p-tap and every PMOS gate within 14.6 um of an n-tap. The trim row's centre lies
