@@ -290,10 +290,9 @@ NMOS rows 17 um from a substrate tie
    and one p-tap strip above Rcas. That left the lower edge of the upper NMOS row 17.5 um
    from the nearest tie. Magic's full rules failed it on LU.2 (NMOS diffusion within 15 um
    of a p-tap) at 18 places, while the kit's KLayout deck passed it (``signoff run
-   signoff/faltrim_mirror.toml --only drc,lvs``). A p-tap strip now runs between each
-   cascode row and its buses. The strips carry li only, joined to the ring's, so the met1
-   risers of the sources and the cascode drains cross them, and every finger lies within
-   11 um of a tie.
+   signoff/faltrim_mirror.toml --only drc,lvs``). In the drawing that followed, with the
+   reference and the taps on one centroid, a p-tap strip runs over the upper row and the
+   ring's lower side under the lower row, so every finger lies within 8 um of a tie.
 
 Drawn macro
 -----------
