@@ -19,12 +19,17 @@ COLUMN_PITCH, COLUMN_WIDTH = 1.6, 1.0
 SHARED = ["pgate", "pcas", "ncas", "ngate", "en"]   # from the core to the leaves, inside out
 
 
-def place(top, cell, ports, x, y):
-    """An instance of a leaf with its lower left corner at (x, y), and its ports moved with it."""
-    box = cell.dbbox()
-    dx, dy = x - box.left, y - box.bottom
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-    moved = {net: (layer, (a + dx, b + dy, c + dx, d + dy)) for net, (layer, (a, b, c, d)) in ports.items()}
+def place(top, cell, ports, x, y, turned=False):
+    """An instance of a leaf with its lower left corner at (x, y), turned half a turn if asked, and
+    its ports moved with it."""
+    turn = db.DTrans(db.DTrans.R180 if turned else db.DTrans.R0)
+    box = cell.dbbox().transformed(turn)
+    shift = db.DTrans(x - box.left, y - box.bottom) * turn
+    top.insert(db.DCellInstArray(cell.cell_index(), shift))
+    moved = {}
+    for net, (layer, area) in ports.items():
+        area = db.DBox(*area).transformed(shift)
+        moved[net] = (layer, (area.left, area.bottom, area.right, area.top))
     return moved, (x, y, x + box.width(), y + box.height())
 
 
@@ -35,7 +40,8 @@ def middle(port):
 def draw():
     top = layout.create_cell("faltrim")
     core, core_ports = faltrim_core.draw()
-    leaves = [faltrim_mirror.draw(), faltrim_biasgen.draw(), faltrim_startup.draw()]
+    leaves = [faltrim_mirror.draw(), faltrim_biasgen.draw()]
+    startup, startup_ports = faltrim_startup.draw()
 
     inner = RING_WIDTH + RING_GAP                 # inner ring's outer edge from the macro's edge
     start = inner + RING_WIDTH + MARGIN           # first free coordinate inside the rings
@@ -65,7 +71,11 @@ def draw():
             x += 0.2
         columns[net] = x
         x += COLUMN_PITCH
-    inside_right = max(band_right, columns[SHARED[-1]] + COLUMN_WIDTH / 2 + 1.0)
+    # The start-up sits right of the columns, turned so that its pins face the channel below it.
+    startup_pins, startup_area = place(top, startup, startup_ports, x + 1.5, core_bottom, turned=True)
+    band = list(placed)
+    placed.append((startup_pins, startup_area))
+    inside_right = max(band_right, startup_area[2])
     turns = {"pgate": core_top + 1.0, "pcas": core_top + 2.2, "ngate": core_top + 3.4, "ncas": core_top + 4.6,
              "en": core_top + 5.8}
     inside_top = core_top + 7.0
@@ -102,10 +112,19 @@ def draw():
     vss, vdd = core_pins["vss"][1], core_pins["vdd"][1]
     to_rings((vss[1], vss[3]), (vdd[1], vdd[3]), core_area[0], core_area[2])
     # leaf rails, bridged across the gaps
-    first, last = placed[0][1], placed[-1][1]
+    first, last = band[0][1], band[-1][1]
     for low, high, net in ((band_top - 2.0, band_top, "vss"), (band_top - 4.5, band_top - 2.5, "vdd")):
         rect(top, MET4, first[0], low, last[2], high)
     to_rings((band_top - 2.0, band_top), (band_top - 4.5, band_top - 2.5), first[0], last[2])
+
+    # start-up rails, out to the rings on the right only
+    vss, vdd = startup_pins["vss"][1], startup_pins["vdd"][1]
+    near = width - inner - RING_WIDTH - 0.6
+    rect(top, MET4, startup_area[2], vss[1], width - inner, vss[3])
+    rect(top, MET4, startup_area[2], vdd[1], near, vdd[3])
+    via(top, MET3, MET4, near - 1.3, vdd[1], near, vdd[3])
+    via(top, MET3, MET4, width - 1.8, vdd[1], width - 0.5, vdd[3])
+    rect(top, MET3, near - 1.3, vdd[1], width - 0.5, vdd[3])
 
     # SHARED NETS
     # Each leaves the core's top edge, turns right at its own height, runs down its own column and
@@ -128,7 +147,7 @@ def draw():
         right = max([pin[2] for pin in users] + [column + COLUMN_WIDTH / 2])
         rect(top, MET2, left, track, right, track + TRACK_WIDTH)
         for pin in users:
-            rect(top, MET3, pin[0], pin[3], pin[2], track + TRACK_WIDTH)
+            rect(top, MET3, pin[0], min(pin[1], track), pin[2], max(pin[3], track + TRACK_WIDTH))
             via(top, MET2, MET3, pin[0], track, pin[2], track + TRACK_WIDTH)
 
     # PINS
