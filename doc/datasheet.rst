@@ -10,13 +10,16 @@ M1's unit is pfet_01v8_lvt at W = 7.6 um and L = 4 um. Each OTA input pair is bu
 same W/L at L = 1 um (W = 1.9 um), the length of a pipeline stage's pair, at M1's current per
 unit, so its gm is the core's gm scaled by its current.
 
-The core is drawn. Each figure on this page names its source:
+Every block is drawn. Each figure on this page names its source:
 
 - *Extracted* figures come from the run ``signoff run signoff/faltrim.toml``, which simulates
-  the core extracted from its layout (capacitance only) with the start-up, the distribution
-  mirror and the bias generator as schematics.
-- *Core alone* figures come from ``signoff run signoff/faltrim_core.toml``, which judges the
-  drawn core by itself.
+  the core, the start-up, the distribution mirror and the bias generator each extracted from
+  its layout (capacitance only).
+- *Block alone* figures come from the run of that block's own configuration
+  (signoff/faltrim_core.toml, faltrim_startup.toml, faltrim_mirror.toml or
+  faltrim_biasgen.toml), which judges the drawn block by itself.
+- *Macro extracted* figures come from ``signoff run signoff/faltrim_macro.toml``, which
+  simulates the macro extracted as one cell, the wiring between its blocks included.
 - *Model* figures come from the Verilog-A model, either in the model bench of the first run
   or in the trim-yield record of ``make yield``.
 - *Crossed* figures come from ``signoff sim`` runs of signoff/faltrim_cross.toml, with the
@@ -419,11 +422,12 @@ and the four share their device and via primitives through ``layout/primitives.p
 writes every GDS and the macro's LEF under build/layout/.
 
 The core sits at the top of the macro, its pair array at its foot. Below it runs a routing
-channel, and below that a band holds the distribution mirror, the bias generator and the
-start-up side by side with their tops aligned. pgate, pcas, ncas, ngate and en leave the
-core's top edge, turn right and run down columns at the macro's right side into the channel,
-where each meets the blocks that use it. In the channel met2 runs only across and met3 only up
-and down. A vdd ring outside and a vss ring inside, each 3 um wide on met4, run round the
+channel, and below that a band holds the distribution mirror and the bias generator side by
+side with their tops aligned. pgate, pcas, ncas, ngate and en leave the core's top edge,
+turn right and run down columns just right of the core into the channel, where each meets
+the blocks that use it. The start-up stands right of the columns, beside the core's foot,
+turned half a turn so that its pins face the channel. Throughout this wiring met2 runs only
+across and met3 only up and down. A vdd ring outside and a vss ring inside, each 3 um wide on met4, run round the
 macro and are labelled on every side. Each block's met4 rails join them, vdd passing under
 the vss ring on met3. Met5 is left for the chip's grid.
 
@@ -435,8 +439,8 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - Area
      - Run
    * - faltrim (macro)
-     - 305.4 um by 301.1 um
-     - 91 965 um²
+     - 258.2 um by 264.2 um
+     - 68 216 um²
      - ``signoff run signoff/faltrim_macro.toml``
    * - faltrim_core
      - 193.1 um by 179.4 um
@@ -455,9 +459,9 @@ the vss ring on met3. Met5 is left for the chip's grid.
      - 635 um²
      - ``signoff run signoff/faltrim_startup.toml``
 
-Each area is the figure CELL.area_um2 of that cell's LVS run. The macro is twice the plan's
-estimate of about 46 000 um². The distribution mirror sets the band's height, and the
-columns at the right leave the space right of the core empty.
+Each area is the figure CELL.area_um2 of that cell's LVS run. The macro is about half as
+large again as the plan's estimate of 46 000 um², mostly because the band under the core is
+wider than the core, which leaves the space right of the core's upper part empty.
 
 Each of these five runs ends in SIGNOFF PASS. It finds no DRC error in the kit's KLayout
 deck or in Magic's full rules, its LVS matches the cell's schematic, and the one row of the
@@ -481,15 +485,15 @@ cell holds at tt, ss and ff on the cell extracted.
    * - Tap 1 against four times a replica's reference current
      - faltrim_mirror
      - within 1%
-     - +0.045% at tt, -0.098% at ss, +0.416% at ff
+     - +0.045% at tt, −0.098% at ss, +0.416% at ff
    * - vbn less the middle of the window's ends, wtop and wbot
      - faltrim_biasgen
-     - -40 mV to +10 mV
-     - -13.7 mV at tt, -17.5 mV at ss, -8.1 mV at ff
+     - −40 mV to +10 mV
+     - −13.7 mV at tt, −17.5 mV at ss, −8.1 mV at ff
    * - Worst gm error of the four OTA pairs, whole bench after trim
      - faltrim (macro)
      - at most 10%
-     - 1.18% at tt, 1.77% at ss, 1.78% at ff
+     - 1.18% at tt, 1.74% at ss, 1.78% at ff
 
 The macro's row runs the whole bench on the macro extracted as one cell, so it carries the
 wiring between the blocks. Its planted fault takes tap 1 and tap 2 out to each other's pins,
@@ -507,7 +511,7 @@ build/layout/faltrim.lef, in um from the macro's lower left corner.
    * - Pin
      - Edge
      - Layer
-     - x
+     - Left edge x
    * - vdd
      - every side, outer ring
      - met4
@@ -519,23 +523,23 @@ build/layout/faltrim.lef, in um from the macro's lower left corner.
    * - itap1, itap2, itap3, itap4
      - bottom
      - met3
-     - 11.5, 15.5, 19.5 and 23.5 to 1 um more
-   * - vbn, vcn, vcp, vcmi
+     - 11.5, 15.5, 19.5 and 23.5, each 1 um wide
+   * - vbn, vcmi, vcn, vcp
      - bottom
      - met3
-     - 238.7, 243.5, 248.3 and 253.1 to 1 um more
+     - 217.04, 221.04, 225.04 and 229.04, each 1 um wide
    * - t0, t1, t2, t3, t4, t5
      - top
      - met2
-     - 24.27, 26.30, 28.77, 32.12, 37.23 and 45.86 to 0.5 um more
+     - 24.27, 26.30, 28.77, 32.12, 37.23 and 45.86, each 0.5 um wide
    * - tsense_p, tsense_n, tforce
      - top
      - met3
-     - 110.1, 111.5 and 112.9 to 1 um more
+     - 110.1, 111.5 and 112.9, each 1 um wide
    * - en, tmode
      - top
      - met3
-     - 115.375 and 122.9 to 1 um more
+     - 115.375 and 122.9, each 1 um wide
 
 On the bottom edge a vss stub on met3 stands between every two neighbouring pins, so that no
 two tap or bias lines run side by side.
@@ -636,9 +640,11 @@ allow, on a die with no mismatch. They are the corners of signoff/faltrim_cross.
   cap (85 C, 1.98 V).
 
 Each bench ran as ``signoff sim signoff/faltrim_cross.toml BENCH --corner CORNERS -j 2
---samples 0``, with the twelve corners in one list. As in the sign-off run, the core is
-extracted from its layout (capacitance only), and the start-up, the distribution mirror and
-the bias generator are schematics. Every bench trims its die at 27 C and 1.8 V at the
+--samples 0``, with the twelve corners in one list. These runs were made before the
+start-up, the distribution mirror and the bias generator were drawn, so the core was
+extracted from its layout (capacitance only) and the other three blocks were schematics.
+signoff/faltrim_cross.toml now lists every block's layout, so its own run of the stage (see
+below) simulates all four extracted. Every bench trims its die at 27 C and 1.8 V at the
 crossing's process and passives, then runs at the crossing's temperature and supply. The
 trim's own figure therefore depends on the process and the passives alone.
 

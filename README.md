@@ -26,14 +26,14 @@ capacitors scale down the pipe.
 
 ## Results
 
-The core (faltrim_core with its trim array) is drawn. Every figure below comes from the run
-`signoff run signoff/faltrim.toml` (`make signoff`), which simulates the core extracted from
-its layout (capacitance only) and the start-up, the distribution mirror and the bias
-generator as schematics. The two model rows compare the Verilog-A model, fitted in the same
-run, with those transistors. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+Every block is drawn. Every figure below comes from the run `signoff run
+signoff/faltrim.toml` (`make signoff`), which simulates the core, the start-up, the
+distribution mirror and the bias generator each extracted from its layout (capacitance
+only). The two model rows compare the Verilog-A model, fitted in the same run, with those
+transistors. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
 the conditions of each. Every locked and project row is met.
 
-| Row | Limit | Result (core extracted) |
+| Row | Limit | Result (extracted) |
 |---|---|---|
 | trim_r_error | within ±1% | −0.33% to +0.27% over 10 samples at each corner |
 | gm_tap1 | 180 to 220 uS | 190.7 to 200.8 uS |
@@ -47,11 +47,11 @@ the conditions of each. Every locked and project row is met.
 | own_power | at most 180 uW | 88.7 uW |
 | function_typ | at most 10% | 1.28% |
 | function_corners | at most 10% | 1.87% |
-| model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the core extracted) |
+| model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the extracted blocks) |
 
 The project adds rows of its own:
 
-| Row | Limit | Result (core extracted) |
+| Row | Limit | Result (extracted) |
 |---|---|---|
 | tap1_rated | 40 uA within 3% at tt | 40.23 uA |
 | gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 187.0 to 203.5 uS |
@@ -66,7 +66,7 @@ The project adds rows of its own:
 | mode_isolation | at most 1% | 0.002% |
 | core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
 | trim_dnl | at most 0.5 LSB | 0.11 LSB (ten samples at tt) |
-| model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.42% (model against the core extracted) |
+| model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.42% (model against the extracted blocks) |
 
 The bench OTA, which stands for the ADC's amplifier, boosts its PMOS cascodes. Without the
 boosters three attempts left stage_swing at ff and 85 C between 0.985% and 1.07%, as
@@ -79,15 +79,29 @@ schematic, gives 0.34 V at ff and 85 C, 0.46 V at tt and 85 C, 0.58 V at ss and 
 0.52 V at ff and 27 C, and 0.6 V or more (the sweep's end) at every other corner and
 temperature.
 
-The drawn core has a configuration of its own, signoff/faltrim_core.toml, whose run
-`signoff run signoff/faltrim_core.toml` ends in SIGNOFF PASS. It has no DRC error in the
-kit's KLayout deck or in Magic's full rules, its LVS matches cells/faltrim_core.spice, and
-its one row, kelvin_r32, reads the core's resistance at code 32 through the Kelvin pins
-within 0.011% of a reference unit of the array's size at every corner (limit ±0.25%). LVS
-gives the core's area as 33 976 um² (190 um by 179 um). All three planted faults are
-caught: a drain strap on the wrong bus in the core fails LVS, a kick that holds the cascode
-gates shut fails startup_zero, and a group of four M2 units left out of both the schematic
-and the layout script (LVS still matches) fails model_agreement at 12.6% to 12.9%.
+Every block is drawn, and each has a configuration of its own whose run ends in SIGNOFF PASS:
+no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match against its
+schematic, and its one row met at tt, ss and ff on the block extracted. The top cell faltrim
+places and wires the four blocks, and signoff/faltrim_macro.toml runs the whole bench on the
+macro extracted as one cell, so that its row judges the wiring between the blocks, and
+judges the LEF that Magic writes from the GDS.
+
+| Configuration | Row | Limit | Result (extracted) |
+|---|---|---|---|
+| faltrim_core | kelvin_r32, Kelvin reading at code 32 against one reference unit | within ±0.25% | 0.004% to 0.010% |
+| faltrim_startup | startup_release_leaf, release current over the running current | at most 33% | 7.8% at tt, 6.2% at ss, 9.7% at ff |
+| faltrim_mirror | mirror_tap1_gain, tap 1 against four times a replica's reference | within ±1% | +0.045% at tt, −0.098% at ss, +0.416% at ff |
+| faltrim_biasgen | vbn_centre, vbn less the middle of the window's ends | −40 to +10 mV | −13.7 mV at tt, −17.5 mV at ss, −8.1 mV at ff |
+| faltrim_macro | macro_function, worst gm error of the four OTA pairs | at most 10% | 1.18% at tt, 1.74% at ss, 1.78% at ff |
+
+LVS gives the macro's area as 68 216 um² (258.2 um by 264.2 um). The datasheet's section Layout gives
+each block's area, the pins and the views: the LEF abstract, a Verilog blackbox with its
+power pins under USE_POWER_PINS (cells/faltrim.v) and an xschem symbol (cells/faltrim.sym).
+Four planted faults are caught: a drain strap on the wrong bus in the core fails LVS, a kick
+that holds the cascode gates shut (in the start-up's schematic and layout script) fails
+startup_zero, a group of four M2 units left out of both the core's schematic and its layout
+script (LVS still matches) fails model_agreement at M2FAULT, and tap 1 and tap 2 crossed in
+the top cell's wiring fail the macro's LVS.
 
 The crossed corners (ss and ff at the other supply end, sf and fs at both ends of temperature
 and supply, and passives crossed against transistors) were run outside CI with each block's
@@ -151,9 +165,10 @@ make setup test
 | `make test` | The unit tests (pytest) |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | The datasheet's plots, from the output of `make signoff` |
-| `make gds` | Writes the GDS of the core and of the distribution mirror under build/layout/, from layout/faltrim_core.py and layout/faltrim_mirror.py |
-| `make layout` | The GDS, then `signoff run` on the drawn core and on the whole macro with the core extracted |
-| `make layout-plot` | The layout plot doc/layout.png, from the GDS |
+| `make gds` | Writes every block's GDS and the macro's under build/layout/ from the scripts in layout/, and the macro's LEF with Magic |
+| `make layout` | The GDS and the LEF, then `signoff run` on every block's configuration, on the macro's and on signoff/faltrim.toml |
+| `make layout-plot` | The layout plot doc/layout.png, from the macro's GDS |
+| `make symbol` | The xschem symbol cells/faltrim.sym, from the port order of cells/faltrim.spice |
 | `make yield` | The trim-yield record doc/trim_yield.rst and its histogram, from the model over 10 000 dies a corner |
 | `make window` | The output-window record doc/window.rst, from the stage bench at five steps for each corner and temperature |
 
@@ -172,11 +187,11 @@ its rows over all 120 runs.
 
 | Path | Contents |
 |---|---|
-| cells/ | One subcircuit a block: faltrim_core (with faltrim_trim), faltrim_startup, faltrim_mirror, faltrim_biasgen, and the top cell faltrim |
+| cells/ | One subcircuit a block: faltrim_core (with faltrim_trim), faltrim_startup, faltrim_mirror, faltrim_biasgen, and the top cell faltrim with its Verilog blackbox and xschem symbol |
 | benches/ | Plain ngspice decks, one a bench, the OTA load and the shared pin fixture |
 | faltrim/ | The trim procedure, the bench runner, the measurements, the model bench, the trim-yield run and the window sweep (Python) |
 | models/ | The Verilog-A model of the macro, faltrim.va |
-| layout/ | The klayout.db script that draws the core |
+| layout/ | One klayout.db script a block, the top cell's script, their shared primitives and the LEF script for Magic |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, with the trim tables in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Datasheet, design review, design notes and the plot scripts |
