@@ -101,32 +101,32 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - Source
    * - R after trim, error from R_target
      - within 1%
-     - -0.33% to +0.27%
+     - −0.35% to +0.35%
      - 27 C, 1.8 V, ten mismatch samples at each corner
      - extracted
    * - Tap-1 pair gm after trim
      - 180 uS to 220 uS
-     - 190.7 uS to 200.8 uS
+     - 190.8 uS to 201.0 uS
      - every corner, temperature and supply
      - extracted
    * - Tap-1 pair gm over temperature (stretch)
      - 188 uS to 212 uS
-     - 191.6 uS to 200.2 uS
+     - 191.8 uS to 200.4 uS
      - every corner and temperature, 1.8 V
      - extracted
    * - Tap-1 pair gm with mismatch
      - 180 uS to 220 uS
-     - 187.0 uS to 203.5 uS
+     - 189.2 uS to 206.6 uS
      - ten samples at each corner, 0 C and 85 C
      - extracted
    * - Tap-1 current on a typical die
      - 40 uA within 3%
-     - 40.23 uA
+     - 40.27 uA
      - tt, 27 C, 1.8 V
      - extracted
    * - Tap 1 to tap 2 ratio error
      - within 1.5% at 3 sigma
-     - 0.57%
+     - 0.53%
      - 30 samples at tt
      - extracted
    * - Tap change from 0.55 V to 1.5 V
@@ -136,32 +136,32 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Core current change over supply
      - at most 2%
-     - 0.18% (0.23% with mismatch)
+     - 0.24% (0.34% with mismatch)
      - worst corner (ff), and ten samples at each corner at 0 C and 85 C
      - extracted
    * - Start-up from a 1 us or 1 ms ramp, to 1%
      - at most 20 us
-     - 1.14 us
+     - 1.18 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Wake from power-down, to 1%
      - at most 20 us
-     - 1.29 us
+     - 1.41 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Wake of vbn, vcn and vcp from power-down, to 1%
      - at most 20 us
-     - 1.91 us
+     - 1.94 us
      - worst of 0 C and 85 C at every corner
      - extracted
    * - Start-up sense current over pull-up current
      - at least 3
-     - 9.43
+     - 9.55
      - every corner at 0 C and 85 C, 1.62 V and 1.98 V, ten samples
      - extracted
    * - Current of the released kick devices
      - at most 1 nA
-     - 0.028 pA
+     - 1.4 pA
      - ff, 0 C, 1.98 V, ten samples
      - extracted
    * - Core loop gain, largest magnitude
@@ -181,17 +181,17 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Worst gm error of the four OTA pairs
      - at most 10%
-     - 1.28% at tt, 1.82% at ss, 1.87% at ff
+     - 1.18% at tt, 1.75% at ss, 1.78% at ff
      - power-up from a 1 us ramp with an OTA at each tap
      - extracted
    * - Spread of the four stages' settling time constants
      - at most 5%
-     - 0.20% (1.3% with mismatch)
+     - 0.20% (1.6% with mismatch)
      - every corner at 0 C, 27 C and 85 C, and ten samples at tt
      - extracted
    * - Gain error of the gain-of-4 stages, 20 mV step
      - at most 1%
-     - 0.31% at ff, 85 C, 0.29% at most elsewhere (0.36% with mismatch)
+     - 0.31% at ff, 85 C, 0.29% at most elsewhere (0.35% with mismatch)
      - every corner at 0 C, 27 C and 85 C, and ten samples at tt
      - extracted
    * - Gain error of the gain-of-4 stages, 0.2 V differential output
@@ -206,12 +206,12 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - extracted
    * - Trim array DNL
      - at most 0.5 LSB
-     - 0.11 LSB
+     - 0.12 LSB
      - all 64 codes, ten samples at tt
      - extracted
    * - Model tap-1 current against the transistors
      - within 2%
-     - 0.12% at tt, 0.18% at ss, 0.09% at ff
+     - 0.14% at tt, 0.18% at ss, 0.10% at ff
      - all 64 codes at 27 C, each corner's supply
      - model against extracted
    * - Model tap-1 pair gm against the transistors
@@ -220,9 +220,10 @@ each corner. Every bench that judges the macro in operation trims its own die fi
      - die trimmed at 27 C, read at 0 C and 85 C
      - model against extracted
 
-At tt the whole bench reads vbn = 0.477 V, vcn = 0.731 V and vcp = 0.358 V, and the smallest
-VDS minus Vdsat of the OTA devices, common-mode devices included, is 0.061 V at every corner.
-That device is the NMOS load, which the generator holds about 60 mV over its Vdsat by design.
+At tt the whole bench reads vbn = 0.477 V, vcn = 0.731 V and vcp = 0.358 V. The smallest VDS
+minus Vdsat of the OTA devices, common-mode devices included, is 0.061 V to 0.065 V over the
+corners. That device is the NMOS load, which the generator holds about 60 mV over its Vdsat
+by design.
 
 Each stage bench runs the tap's OTA as a fully differential gain-of-4 switched-capacitor
 stage. Per slice the stage samples on 400 fF, amplifies with 100 fF and drives 200 fF a side,
@@ -231,7 +232,7 @@ switches nfet_01v8, and two-phase clocks of 0.8 us with 1 ns edges come through 
 each phase is about ten time constants of the slowest stage. Two cycles sample a 20 mV
 differential step of either sign and two a 50 mV step, which gives 0.2 V of differential
 output. The settling time constant is fitted to the error in the 20 mV amplify phases. It
-reads 25.3 ns at tt, 30.9 ns at ss and 20.9 ns at ff in all four stages. At 0 C and 85 C the
+reads 25.2 ns at tt, 30.8 ns at ss and 20.8 ns at ff in all four stages. At 0 C and 85 C the
 bench also runs the same die at 27 C in its own session and gives each stage's drift. The
 stage's noise is not quoted.
 
@@ -958,4 +959,7 @@ Notes on these runs:
 
 signoff/faltrim_cross.toml keeps only the stage, at fs, 85 C, 1.98 V, where the PMOS cascode
 sits nearest triode, and at ff, 85 C, 1.62 V, where its 50 mV step read 1.015% before the
-cascodes were boosted.
+cascodes were boosted. Its run with all four blocks extracted (``signoff run
+signoff/faltrim_cross.toml``) reads, at fs, 85 C, 1.98 V, a gain error of 0.52% at the 20 mV
+step and 0.75% at 0.2 V of output, and a time-constant drift of 7.65% (limit 5%, on the
+pending list), and at ff, 85 C, 1.62 V a gain error of 0.37% at 0.2 V of output.

@@ -35,37 +35,37 @@ the conditions of each. Every locked and project row is met.
 
 | Row | Limit | Result (extracted) |
 |---|---|---|
-| trim_r_error | within ±1% | −0.33% to +0.27% over 10 samples at each corner |
-| gm_tap1 | 180 to 220 uS | 190.7 to 200.8 uS |
-| gm_tap1_temp (stretch) | 188 to 212 uS | 191.6 to 200.2 uS |
-| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.57% |
+| trim_r_error | within ±1% | −0.35% to +0.35% over 10 samples at each corner |
+| gm_tap1 | 180 to 220 uS | 190.8 to 201.0 uS |
+| gm_tap1_temp (stretch) | 188 to 212 uS | 191.8 to 200.4 uS |
+| ratio_tap1_tap2 | ±1.5% at 3 sigma | 0.53% |
 | tap_compliance | at most 1% | 0.020% |
-| core_supply | at most 2% | 0.18% |
-| startup_time | at most 20 us | 1.14 us |
-| startup_zero | at most 20 us | 1.29 us |
+| core_supply | at most 2% | 0.24% |
+| startup_time | at most 20 us | 1.18 us |
+| startup_zero | at most 20 us | 1.41 us |
 | core_loop | at most 0.9 | 0.56 |
 | own_power | at most 180 uW | 88.7 uW |
-| function_typ | at most 10% | 1.28% |
-| function_corners | at most 10% | 1.87% |
-| model_agreement | at most 2% | 0.12% at tt, 0.18% at ss, 0.09% at ff (model against the extracted blocks) |
+| function_typ | at most 10% | 1.18% |
+| function_corners | at most 10% | 1.78% |
+| model_agreement | at most 2% | 0.14% at tt, 0.18% at ss, 0.10% at ff (model against the extracted blocks) |
 
 The project adds rows of its own:
 
 | Row | Limit | Result (extracted) |
 |---|---|---|
-| tap1_rated | 40 uA within 3% at tt | 40.23 uA |
-| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 187.0 to 203.5 uS |
-| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.23% |
-| startup_release | sense over pull-up current at least 3 | 9.43 |
-| startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 0.028 pA |
-| stage_tau_match | four stage time constants within 5%, every corner at 0 C, 27 C and 85 C | 0.20% (1.3% over ten samples at tt) |
-| stage_gain_error | gain-of-4 stage error under 1% at a 20 mV step, every corner at 0 C, 27 C and 85 C | 0.31% at ff, 85 C (0.36% over ten samples at tt) |
+| tap1_rated | 40 uA within 3% at tt | 40.27 uA |
+| gm_tap1_mismatch | 180 to 220 uS, ten trimmed samples at each corner, 0 C and 85 C | 189.2 to 206.6 uS |
+| core_supply_mismatch | at most 2%, ten samples at each corner, 0 C and 85 C | 0.34% |
+| startup_release | sense over pull-up current at least 3 | 9.55 |
+| startup_leak | at most 1 nA at ff, 0 C, 1.98 V | 1.4 pA |
+| stage_tau_match | four stage time constants within 5%, every corner at 0 C, 27 C and 85 C | 0.20% (1.6% over ten samples at tt) |
+| stage_gain_error | gain-of-4 stage error under 1% at a 20 mV step, every corner at 0 C, 27 C and 85 C | 0.31% at ff, 85 C (0.35% over ten samples at tt) |
 | stage_swing | gain-of-4 stage error under 1% at 0.2 V differential output, every corner at 0 C, 27 C and 85 C | 0.38% at ff, 85 C |
 | stage_tau_temperature | each stage's time constant at 0 C and 85 C within 5% of its 27 C value on the same die | 3.10% at ff, 85 C |
-| wake_lines | vbn, vcn and vcp within 1% of final within 20 us of en rising, every corner at 0 C and 85 C | 1.91 us |
-| mode_isolation | at most 1% | 0.002% |
+| wake_lines | vbn, vcn and vcp within 1% of final within 20 us of en rising, every corner at 0 C and 85 C | 1.94 us |
+| mode_isolation | at most 1% | 0.0015% |
 | core_ring, core_ring_settle | at most 0.1% | 0% and 0.00001% |
-| trim_dnl | at most 0.5 LSB | 0.11 LSB (ten samples at tt) |
+| trim_dnl | at most 0.5 LSB | 0.12 LSB (ten samples at tt) |
 | model_gm_temperature | model's tap-1 gm within 2% of the transistors' at 0 C and 85 C | 0.42% (model against the extracted blocks) |
 
 The bench OTA, which stands for the ADC's amplifier, boosts its PMOS cascodes. Without the
@@ -94,9 +94,11 @@ judges the LEF that Magic writes from the GDS.
 | faltrim_biasgen | vbn_centre, vbn less the middle of the window's ends | −40 to +10 mV | −13.7 mV at tt, −17.5 mV at ss, −8.1 mV at ff |
 | faltrim_macro | macro_function, worst gm error of the four OTA pairs | at most 10% | 1.18% at tt, 1.74% at ss, 1.78% at ff |
 
-LVS gives the macro's area as 68 216 um² (258.2 um by 264.2 um). The datasheet's section Layout gives
-each block's area, the pins and the views: the LEF abstract, a Verilog blackbox with its
-power pins under USE_POWER_PINS (cells/faltrim.v) and an xschem symbol (cells/faltrim.sym).
+LVS gives the macro's area as 68 216 um² (258.2 um by 264.2 um). The datasheet's section
+Layout gives each block's area, the pins and the views: the LEF abstract, a Verilog blackbox
+with its power pins under USE_POWER_PINS (cells/faltrim.v) and an xschem symbol
+(cells/faltrim.sym). No tool ran antenna rules. Each gate-only input has a kit antenna diode
+where it enters its block.
 Four planted faults are caught: a drain strap on the wrong bus in the core fails LVS, a kick
 that holds the cascode gates shut (in the start-up's schematic and layout script) fails
 startup_zero, a group of four M2 units left out of both the core's schematic and its layout
@@ -105,20 +107,21 @@ the top cell's wiring fail the macro's LVS.
 
 The crossed corners (ss and ff at the other supply end, sf and fs at both ends of temperature
 and supply, and passives crossed against transistors) were run outside CI with each block's
-short benches, as the datasheet's section Crossed corners lists. Every short bench of the
-core, the start-up and the mirror met its row at each of them, and so did the whole bench.
-The stage meets its rows at every crossing but one: at fs and 85 C its time constant moves
-7.6% from 27 C (limit 5%), which stands on the pending list. signoff/faltrim_cross.toml keeps
+short benches, as the datasheet's section Crossed corners lists, before the start-up, the
+mirror and the generator were drawn. Every short bench of the core, the start-up and the
+mirror met its row at each of them, and so did the whole bench. The stage meets its rows at
+every crossing but one: at fs and 85 C its time constant moves 7.6% from 27 C (limit 5%),
+and 7.65% with every block extracted, which stands on the pending list. signoff/faltrim_cross.toml keeps
 the stage at fs, 85 C, 1.98 V and at ff, 85 C, 1.62 V, where the 50 mV step once missed 1%.
 
 R_target, the one resistance that every die is trimmed to, is 11 240 ohm. It was chosen to put
 the tap-1 pair at 202 uS at 27 C and 1.8 V on a typical die. Since the generator places the
 pair's drain from a Vdsat replica, the pair sits at a smaller VSD and reads 197.6 uS there
-(tap 1 at 40.2 uA), because the short pair's gm falls with its VSD. Every gm row is still
+(tap 1 at 40.3 uA), because the short pair's gm falls with its VSD. Every gm row is still
 met. Moving R_target about 2% lower would centre the drift again, and that is not done.
 
 In the CI run pinned to two cores below, the specification rows of signoff/faltrim.toml
-took 40 minutes 28 seconds and its planted faults 9 minutes 36 seconds.
+took SPECTIME and its planted faults FAULTTIME.
 
 ## Model and trim yield
 
@@ -172,16 +175,10 @@ make setup test
 | `make yield` | The trim-yield record doc/trim_yield.rst and its histogram, from the model over 10 000 dies a corner |
 | `make window` | The output-window record doc/window.rst, from the stage bench at five steps for each corner and temperature |
 
-CI (`.ci/run`) installs the Python packages, writes the core's GDS, runs `make test`, then
-`signoff run` on each configuration in signoff/, and prints signoff/pending. Pinned to two
-cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with an empty HOME, the whole of it
-took 52 minutes 59 seconds, about 96 CPU minutes of user and system time. That run was of
-the commit before the last change to a bench. In it the release deck took its operating
-points by source stepping, and one sample of startup_release failed. The release deck now
-has its plain operating point again, exactly as it was before that commit. That deck took
-123 seconds more CPU time than the source-stepping one in an earlier two-core run, about one
-minute more on two cores. The release bench alone, rerun on the final commit, meets both of
-its rows over all 120 runs.
+CI (`.ci/run`) installs the Python packages, writes every GDS and the macro's LEF, runs
+`make test`, then `signoff run` on each configuration in signoff/, and prints
+signoff/pending. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with
+an empty HOME, the whole of it took CITIME.
 
 ## Files
 
