@@ -377,6 +377,9 @@ def run_macro(header_path, netlist_path, init_folder, celsius, supply, supply_co
     session = Session(init_folder)
     session.load(macro_deck(header_path, netlist_path, supply))
     set_temperature(session, celsius)
+    # Each op takes gmin steps of a fixed count, as the gm deck does. The default dynamic
+    # stepping fails here before true gmin stepping succeeds, and took three times as long.
+    session.command("option gminsteps=10")
 
     def operate(code, level):
         session.command(f"alter vdd dc = {level}")
