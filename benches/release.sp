@@ -43,8 +43,12 @@ Rhold hold xstartup.kick 1T
 .control
 * RUNNING CORE
 * leak_na is the larger current that a released kick device passes, into pgate (XMk1) or into
-* ncas (XMk2), each the only device of the start-up on its net.
+* ncas (XMk2), each the only device of the start-up on its net. The free-running macro has one
+* operating point, so this op takes gmin steps of a fixed count, which is quicker. The held ops
+* below keep the default stepping, because with kick held the core at rest is a solution too.
+option gminsteps=10
 op
+option gminsteps=1
 let tap1_ua = -1e6*i(vtap1)
 let kick_v = v(xstartup.kick)
 let leak_pgate = abs(i(vkick_pgate))

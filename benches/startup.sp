@@ -2,6 +2,10 @@ core start-up from a supply ramp
 .param code=32
 .param tramp=1e-6
 .csparam tramp={tramp}
+* The step limit follows the ramp, 0.2 us on the fast one and 1 us on the slow one, which
+* moves the supply by 1.8 mV a step.
+.param tmax={max(0.2u, tramp/1000)}
+.csparam tmax={tmax}
 .include benches/fixture.spice
 Xdut vdd 0 en tmode t5 t4 t3 t2 t1 t0 tforce tsense_p tsense_n vcmi itap1 itap2 itap3 itap4 vbn vcn vcp faltrim
 
@@ -23,7 +27,7 @@ Rota vota_supply vdd_ota 0.5
 save v(vdd) v(xdut.xcore.rbot) i(vitap4)
 let tstop = tramp + 40e-6
 let tail = tstop - 2e-6
-tran 10n $&tstop 0 0.2u
+tran 10n $&tstop 0 $&tmax
 
 * CORE CURRENT
 * The voltage across the trim array is the current through R times R at the run's code. Tap 4

@@ -455,6 +455,36 @@ CI ran past an hour on two cores
    stepping left the start-up in its other state, where the release margin read 0.71. The
    release deck keeps its plain operating point.
 
+CI ran past an hour again with every block drawn
+   With the start-up, the mirror and the generator extracted, a fresh clone pinned to two
+   cores took 75 minutes 51 seconds, 55 minutes 50 seconds of it on the specification rows of
+   signoff/faltrim.toml and 14 minutes 56 seconds on its planted faults. The extracted blocks
+   carry about a fifth more transistors and every net's capacitance, and the release deck,
+   now read through nets, took three operating points where it took two. Four changes paid
+   for it without touching a row:
+
+   - The model bench's 67 operating points over the codes and the supply failed dynamic gmin
+     stepping before true gmin stepping converged, about 3.2 s each. They now take gmin steps
+     of a fixed count, as the gm deck does, since the free-running macro has one operating
+     point. The figures at tt came out the same to every printed digit, and model_agreement
+     moved by 0.0003 points at ss and by 0.0001 at ff.
+   - The model bench swept the M2 side over 176 points of VSG at each temperature and kept
+     about 32 of them. A sweep in 20 mV steps now finds the span, and the 4 mV sweep covers
+     only that span on the same grid, so the fit keeps the same points.
+   - The release deck's first operating point, where the macro runs free, takes gmin steps of
+     a fixed count too. The held ones keep the default stepping, because with kick held the
+     core at rest is a solution as well. Over all 120 runs of the bench every figure stayed
+     within 0.007% of the run before.
+   - The start-up bench's step limit follows the supply ramp: 0.2 us on the 1 us ramp as
+     before, and 1 us on the 1 ms ramp, where a step moves the supply by 1.8 mV. Every
+     startup_time figure stayed the same. A step limit of 2 us on the supply bench's slow ramp
+     was tried as well and moved core_supply from 0.14% to 0.25% at ss, so that bench keeps
+     0.5 us.
+
+   Together these cut the model bench from about 290 s to 111 s a run and the start-up
+   bench's slow-ramp runs to about a fifth, which matters most in the planted fault that
+   reruns the model bench at the three corners one after another.
+
 A dead core's lines hid the start-up fault
    Once the wake bench measured vbn, vcn and vcp too, the planted fault whose kick holds the
    cascode gates shut was no longer caught. With the core at rest, vbn at ff, 85 C sat neither

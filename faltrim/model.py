@@ -40,6 +40,7 @@ BIAS_RESISTOR = "sky130_fd_pr__res_high_po w=0.69 l=51.96"
 TEMPERATURES = (0, 27, 85)
 FIT_TEMPERATURE = 27
 SIDE_CURRENTS = (4e-6, 24e-6, 0.5e-6)
+SIDE2_VSG = (0.25, 0.95, 0.004, 0.02)     # first and last VSG, fine and coarse step, V
 PAIR_CURRENTS = (0.6e-6, 2.5e-6)
 GAIN_CURRENT = 10e-6
 TAP_VOLTAGE = 1.0
@@ -328,6 +329,29 @@ def gm_deck(header_path, netlist_path, code, bench=ROOT / "benches" / "gm.sp"):
 
 # BLOCK RUNS
 
+def sweep_side2(session, supply, celsius, low, high):
+    """VSG and current of the M2 side on the fit's 4 mV grid, over the span where its current lies
+    between low and high.
+
+    The grid runs from 0.25 V to 0.95 V of VSG, but the currents that the fit keeps lie within
+    about 0.14 V of it at any corner. A sweep in 20 mV steps finds that span first, and the
+    fine sweep covers it and one coarse step either side, on the same grid points.
+    """
+    first, last, fine, coarse = SIDE2_VSG
+    check_temperature(session.command(f"dc vgb {supply - first} {supply - last} {-coarse}"), celsius)
+    vsg = supply - np.array(session.vector("v-sweep"))
+    current = np.array(session.vector("vdb#branch"))
+    inside = vsg[(current >= low) & (current <= high)]
+    if inside.size == 0:
+        raise ModelError(f"the M2 side carries no current between {low:g} A and {high:g} A at {celsius} C")
+    steps = round(coarse / fine)
+    begin = max(0, int(np.floor((inside.min() - first) / fine + 1e-6)) - steps)
+    end = min(round((last - first) / fine), int(np.ceil((inside.max() - first) / fine - 1e-6)) + steps)
+    check_temperature(session.command(
+        f"dc vgb {supply - first - begin * fine} {supply - first - end * fine} {-fine}"), celsius)
+    return supply - np.array(session.vector("v-sweep")), np.array(session.vector("vdb#branch"))
+
+
 def run_sides(header_path, netlist_path, init_folder):
     """Sweep both core sides, the mirror and the pair unit at each temperature, in one session."""
     session = Session(init_folder)
@@ -342,9 +366,7 @@ def run_sides(header_path, netlist_path, init_folder):
         side1_vsg = supply - np.array(session.vector("ga"))
         taps = np.array([-np.array(session.vector(f"vtap{tap}#branch")) for tap in range(1, 5)])
 
-        check_temperature(session.command(f"dc vgb {supply - 0.25} {supply - 0.95} -0.004"), celsius)
-        side2_vsg = supply - np.array(session.vector("v-sweep"))
-        side2_current = np.array(session.vector("vdb#branch"))
+        side2_vsg, side2_current = sweep_side2(session, supply, celsius, start * 0.9, stop * 1.1)
         keep = (side2_current >= start * 0.9) & (side2_current <= stop * 1.1)
 
         runs[celsius] = {

@@ -298,3 +298,41 @@ def test_missing_openvaf_fails(tmp_path, monkeypatch):
 def test_missing_osdi_file_fails(tmp_path):
     with pytest.raises(ModelError):
         model.run_model(known_parameters(), tmp_path / "absent.osdi", tmp_path, 1.8, 27, 32)
+
+
+# M2 SIDE SWEEP
+class SweepSession:
+    """Answers dc sweeps of vgb with an exponential side current, and logs the commands."""
+
+    def __init__(self, supply):
+        self.supply, self.commands, self.values = supply, [], {}
+
+    def command(self, line):
+        self.commands.append(line)
+        _, _, start, stop, step = line.split()
+        gate = np.arange(float(start), float(stop) + float(step) / 2, float(step))
+        vsg = self.supply - gate
+        self.values = {"v-sweep": gate, "vdb#branch": 1e-7 * np.exp((vsg - 0.45) / 0.05)}
+        return ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+
+    def vector(self, name):
+        return self.values[name]
+
+
+def test_side2_sweep_keeps_every_point_of_the_whole_grid():
+    first, last, fine, coarse = model.SIDE2_VSG
+    session = SweepSession(1.8)
+    session.command(f"dc vgb {1.8 - first} {1.8 - last} {-fine}")
+    whole = 1.8 - session.values["v-sweep"], session.values["vdb#branch"]
+    wanted = np.round(whole[0][(whole[1] >= 3.6e-6) & (whole[1] <= 26.4e-6)], 6)
+
+    session = SweepSession(1.8)
+    vsg, current = model.sweep_side2(session, 1.8, 27, 3.6e-6, 26.4e-6)
+    kept = np.round(vsg[(current >= 3.6e-6) & (current <= 26.4e-6)], 6)
+    assert wanted.size > 10 and np.array_equal(kept, wanted)
+    assert len(session.commands) == 2 and len(vsg) < (last - first) / fine / 2
+
+
+def test_side2_sweep_refuses_a_side_with_no_current_in_range():
+    with pytest.raises(model.ModelError):
+        model.sweep_side2(SweepSession(1.8), 1.8, 27, 1.0, 2.0)
