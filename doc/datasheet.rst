@@ -498,7 +498,9 @@ cell holds at tt, ss and ff on the cell extracted.
 
 The macro's row runs the whole bench on the macro extracted as one cell, so it carries the
 wiring between the blocks. Its planted fault takes tap 1 and tap 2 out to each other's pins,
-and LVS refuses it.
+and LVS refuses it. With the core redrawn for its ties, its loop rows were read again on the
+new extraction in the run with every block extracted: core_loop reads 0.54 to 0.56 and
+core_ring 0% at every corner, as before.
 
 Pins
 ~~~~
