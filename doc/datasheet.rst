@@ -614,8 +614,9 @@ row, the MIM and the MB and MS pairs at the foot. Each row's nets run on short m
 above it and meet on met3 columns over the devices, and every NMOS row stays 3 um from the
 nearest well.
 
-Every block has a p-tap ring on vss and an n-tap on every well. Every NMOS gate lies within
-12.5 um of a p-tap and every PMOS gate within 14.6 um of an n-tap. The trim row's centre lies
+Every block has a p-tap ring on vss and an n-tap on every well. Measured once on the GDS by a
+KLayout script that is not part of the project, every NMOS gate lies within 12.2 um of a
+p-tap and every PMOS gate within 12.5 um of an n-tap. The trim row's centre lies
 42 um from its ring, because the kit keeps diffusion 0.48 um from the resistor poly, the
 whole gap between units.
 

@@ -260,11 +260,12 @@ extracted.
      - A p-tap ring on vss round the pair array, the resistor row and the mirror, and n-tap
        rings on the wells where the rules allow.
      - Every drawn block has a p-tap ring on vss round its matched devices and resistors and
-       an n-tap on every well. Measured on the GDS of ``make gds``, every NMOS gate of the
-       macro lies within 12.5 um of a p-tap, every PMOS gate within 14.6 um of an n-tap, and
-       the edge of every core well within 14.3 um of a p-tap (from 92 um). The trim row's
-       centre stays 42 um from its ring (from 96 um), because the row is 83 um wide and the kit
-       keeps any diffusion 0.48 um from the resistor poly, the whole gap between units. Magic's
+       an n-tap on every well. Measured once on the GDS of ``make gds`` by a KLayout script
+       that is not part of the project, every NMOS gate of the macro lies within 12.2 um of a
+       p-tap, every PMOS gate within 12.5 um of an n-tap, and the edge of every core well
+       within 14.3 um of a p-tap (from 92 um). The trim row's centre stays 42 um from its ring
+       (from 96 um), because the row is 83 um wide and the kit keeps any diffusion 0.48 um
+       from the resistor poly, the whole gap between units. Magic's
        full rules, which hold every NMOS diffusion within 15 um of a p-tap (LU.2), pass in
        every block's run and in the macro's.
    * - R27
