@@ -102,7 +102,7 @@ where it enters its block.
 Four planted faults are caught: a drain strap on the wrong bus in the core fails LVS, a kick
 that holds the cascode gates shut (in the start-up's schematic and layout script) fails
 startup_zero, a group of four M2 units left out of both the core's schematic and its layout
-script (LVS still matches) fails model_agreement at M2FAULT, and tap 1 and tap 2 crossed in
+script (LVS still matches) fails model_agreement at 12.5% to 12.9%, and tap 1 and tap 2 crossed in
 the top cell's wiring fail the macro's LVS.
 
 The crossed corners (ss and ff at the other supply end, sf and fs at both ends of temperature
@@ -121,7 +121,7 @@ pair's drain from a Vdsat replica, the pair sits at a smaller VSD and reads 197.
 met. Moving R_target about 2% lower would centre the drift again, and that is not done.
 
 In the CI run pinned to two cores below, the specification rows of signoff/faltrim.toml
-took SPECTIME and its planted faults FAULTTIME.
+took 43 minutes 10 seconds and its planted faults 6 minutes 10 seconds.
 
 ## Model and trim yield
 
@@ -178,7 +178,11 @@ make setup test
 CI (`.ci/run`) installs the Python packages, writes every GDS and the macro's LEF, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with
-an empty HOME, the whole of it took CITIME.
+an empty HOME, the whole of it took 54 minutes 6 seconds. That run was of commit 5c3d955,
+and the commits after it change documents only. Drawing the start-up, the mirror and the
+generator first took the same run to 75 minutes 51 seconds. The model bench, the release
+deck and the start-up bench were then made quicker without touching a row, as
+doc/design_notes.rst records under CI ran past an hour again.
 
 ## Files
 
