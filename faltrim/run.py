@@ -349,17 +349,18 @@ def header_temperature(header_text):
 def without_top_cell(deck_text, decks=ROOT / "benches"):
     """Return the deck with its fixture written in place, less the fixture's include of the top cell.
 
-    The macro extracted as one cell takes the schematic top cell's place, and ngspice would
-    otherwise read two subcircuits named faltrim.
+    A netlist that defines faltrim (the macro extracted as one cell) takes the schematic top
+    cell's place, and ngspice would otherwise read two subcircuits named faltrim.
     """
     out, found = [], False
     for line in deck_text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).name == "fixture.spice":
             fixture = Path(decks) / "fixture.spice"
-            kept = [row for row in fixture.read_text().splitlines()
+            rows = fixture.read_text().splitlines()
+            kept = [row for row in rows
                     if not (row.split()[:1] == [".include"] and Path(row.split()[-1]).name == "faltrim.spice")]
-            if len(kept) != len(fixture.read_text().splitlines()) - 1:
+            if len(kept) != len(rows) - 1:
                 raise BenchError(f"{fixture} does not include the top cell once")
             out.extend(kept)
             found = True

@@ -178,20 +178,19 @@ def trim_header(header_text, temperature=TRIM_TEMPERATURE):
 
 
 def holds_macro(netlist_path):
-    """Whether the netlist holds the macro itself extracted as one flat cell, a faltrim that places
-    no faltrim_core."""
-    text = Path(netlist_path).read_text()
-    defined = re.search(r"^\s*\.subckt\s+faltrim\s", text, re.IGNORECASE | re.MULTILINE)
-    placed = re.search(r"^\s*x\S*\s.*\sfaltrim_core\s*$", text, re.IGNORECASE | re.MULTILINE)
-    return defined is not None and placed is None
+    """Whether the netlist defines the subcircuit faltrim itself."""
+    return re.search(r"^\s*\.subckt\s+faltrim\s", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE) is not None
 
 
 def inner_net(netlist_path, block, net):
     """Return the name under which a deck around Xdut reads a net inside one of the macro's blocks.
 
-    The macro extracted as one cell is flat, and its extraction names a block's net block_net.
+    The macro extracted as one cell is flat, a faltrim that places no faltrim_core, and its
+    extraction names a block's net block_net.
     """
-    return f"xdut.{block}_{net}" if holds_macro(netlist_path) else f"xdut.{block}.{net}"
+    placed = re.search(r"^\s*x\S*\s.*\sfaltrim_core\s*$", Path(netlist_path).read_text(), re.IGNORECASE | re.MULTILINE)
+    flat = holds_macro(netlist_path) and placed is None
+    return f"xdut.{block}_{net}" if flat else f"xdut.{block}.{net}"
 
 
 def netlist_includes(netlist_path, top=ROOT / "cells" / "faltrim.spice"):

@@ -1,13 +1,13 @@
-import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import faltrim_biasgen as drawing  # noqa: E402
+
+from conftest import draw, pin_labels  # noqa: E402
 
 PORTS = {"vdd", "vss", "en", "pgate", "pcas", "vbn", "vcn", "vcp", "vcmi"}
 MET3, MET4 = (70, 20), (71, 20)
@@ -43,22 +43,11 @@ def test_resistors_share_the_row_centre():
 # DRAWN CELL
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "faltrim_biasgen.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "faltrim_biasgen.py"), str(gds)], check=True, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
+    return draw(tmp_path_factory, "faltrim_biasgen")
 
 
 def labels(layout):
-    cell = layout.cell("faltrim_biasgen")
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            assert info.datatype == 5, shape.text.string
-            found.setdefault(shape.text.string, []).append(((info.layer, 20), shape.text.x / 1000, shape.text.y / 1000))
-    return found
+    return pin_labels(layout, "faltrim_biasgen")
 
 
 def test_cell_fits_under_the_mirror(drawn):

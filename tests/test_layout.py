@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import faltrim_core as drawing  # noqa: E402
+
+from conftest import draw  # noqa: E402
 
 PORTS = {"vdd", "vss", "en", "tmode", "t5", "t4", "t3", "t2", "t1", "t0", "tforce", "tsense_p", "tsense_n",
          "pdrv", "pgate", "pcas", "ncas", "ngate"}
@@ -55,11 +56,7 @@ def test_m1_and_m2_share_a_centroid():
 # DRAWN CELL
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "faltrim_core.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "faltrim_core.py"), str(gds)], check=True, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
+    return draw(tmp_path_factory, "faltrim_core")
 
 
 def test_every_port_is_labelled_once_on_metal(drawn):

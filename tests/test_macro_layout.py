@@ -1,11 +1,9 @@
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
 from faltrim.symbol import ports
-from faltrim.trim import ROOT
+
+from conftest import draw
 
 BOTTOM = {"itap1", "itap2", "itap3", "itap4", "vbn", "vcn", "vcp", "vcmi"}
 TOP = {"en", "tmode", "t5", "t4", "t3", "t2", "t1", "t0", "tforce", "tsense_p", "tsense_n"}
@@ -13,11 +11,7 @@ TOP = {"en", "tmode", "t5", "t4", "t3", "t2", "t1", "t0", "tforce", "tsense_p", 
 
 @pytest.fixture(scope="module")
 def macro(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "faltrim.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "faltrim.py"), str(gds)], check=True, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
+    return draw(tmp_path_factory, "faltrim")
 
 
 def labels(layout):

@@ -1,13 +1,13 @@
-import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import faltrim_mirror as drawing  # noqa: E402
+
+from conftest import draw, pin_labels  # noqa: E402
 
 PORTS = {"vdd", "vss", "en", "pgate", "pcas", "itap1", "itap2", "itap3", "itap4"}
 MET3, MET4 = (70, 20), (71, 20)
@@ -62,23 +62,12 @@ def test_fingers_stand_apart_in_their_rows():
 # DRAWN CELL
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "faltrim_mirror.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "faltrim_mirror.py"), str(gds)], check=True, cwd=ROOT)
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
+    return draw(tmp_path_factory, "faltrim_mirror")
 
 
 @pytest.fixture(scope="module")
 def labels(drawn):
-    cell = drawn.cell("faltrim_mirror")
-    found = {}
-    for index in drawn.layer_indexes():
-        info = drawn.get_info(index)
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            assert info.datatype == 5, shape.text.string
-            found.setdefault(shape.text.string, []).append(((info.layer, 20), shape.text.x / 1000, shape.text.y / 1000))
-    return found
+    return pin_labels(drawn, "faltrim_mirror")
 
 
 def box(drawn):

@@ -205,8 +205,8 @@ def test_holds_macro(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text(".subckt faltrim vdd vss en\nXcore vdd vss en faltrim_core\n.ends faltrim\n")
     assert not holds_macro(leaves)
-    assert not holds_macro(schematic)
-    assert holds_macro(macro)
+    assert holds_macro(schematic) and holds_macro(macro)
+    assert inner_net(schematic, "xcore", "rbot") == "xdut.xcore.rbot"
     assert inner_net(leaves, "xcore", "rbot") == "xdut.xcore.rbot"
     assert inner_net(macro, "xcore", "rbot") == "xdut.xcore_rbot"
 
