@@ -178,8 +178,10 @@ make setup test
 CI (`.ci/run`) installs the Python packages, writes every GDS and the macro's LEF, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with
-an empty HOME, the whole of it took 54 minutes 6 seconds. That run was of commit 5c3d955,
-and the commits after it change documents only. Drawing the start-up, the mirror and the
+an empty HOME, the whole of it took 54 minutes 6 seconds. That run was of commit 5c3d955.
+The one later commit that changes code, de83891, only restates which netlists count as the
+macro and shares the layout tests' fixture, and a fresh clone of it passed .ci/run unpinned
+on eight cores in 18 minutes 12 seconds. It was not timed on two cores. Drawing the start-up, the mirror and the
 generator first took the same run to 75 minutes 51 seconds. The model bench, the release
 deck and the start-up bench were then made quicker without touching a row, as
 doc/design_notes.rst records under CI ran past an hour again.
