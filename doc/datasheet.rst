@@ -231,8 +231,9 @@ so everything scales 4, 2, 1 and 1 with the tap. The capacitors are kit MIM unit
 switches nfet_01v8, and two-phase clocks of 0.8 us with 1 ns edges come through 100 Ohm, so
 each phase is about ten time constants of the slowest stage. Two cycles sample a 20 mV
 differential step of either sign and two a 50 mV step, which gives 0.2 V of differential
-output. The settling time constant is fitted to the error in the 20 mV amplify phases. It
-reads 25.2 ns at tt, 30.8 ns at ss and 20.8 ns at ff in all four stages. At 0 C and 85 C the
+output. The settling time constant is fitted to the error from 30% to 1% of the step in the
+20 mV amplify phases, so its drift figures describe that part of the settling only. It reads
+25.2 ns at tt, 30.8 ns at ss and 20.8 ns at ff in all four stages. At 0 C and 85 C the
 bench also runs the same die at 27 C in its own session and gives each stage's drift. The
 stage's noise is not quoted.
 
@@ -298,7 +299,10 @@ Trim procedure
 The trim runs at 27 C and 1.8 V with en = 0 and tmode = 1, which opens the core and closes
 the force and Kelvin switches. The tester sinks 10 uA from tforce, which puts the ends of R
 where the running core holds them, and reads V = V(tsense_p) - V(tsense_n) with a 1 GOhm
-meter. Each test pin carries up to 50 pF of tester capacitance.
+meter. An error in the force current or in the meter passes one for one into R, and each
+degree of the die away from 27 C adds about 0.05% (the res_high_po body's tc1, given under
+Model). With residuals up to 0.47%, these together must stay within 0.5% for R to stay
+within 1% of R_target. Each test pin carries up to 50 pF of tester capacitance.
 
 #. Read codes 0, 31, 32 and 63, and reject the die unless R falls with the code.
 #. Search from t5 down to t0, keeping each bit while V / 10 uA stays at or above R_target.
@@ -561,7 +565,9 @@ Views
      - ``make gds``, from ``layout/faltrim.py``
    * - Abstract
      - build/layout/faltrim.lef
-     - ``make gds``, Magic's ``lef write`` from the GDS, judged by signoff's lef check
+     - ``make gds``, Magic's ``lef write`` from the GDS, judged by signoff's lef check. Its
+       pins carry no DIRECTION and no USE, so the chip's flow must declare vdd as power and
+       vss as ground.
    * - Netlist
      - cells/faltrim.spice and the four blocks' subcircuits in cells/
      - hand-written
