@@ -120,8 +120,8 @@ pair's drain from a Vdsat replica, the pair sits at a smaller VSD and reads 197.
 (tap 1 at 40.3 uA), because the short pair's gm falls with its VSD. Every gm row is still
 met. Moving R_target about 2% lower would centre the drift again, and that is not done.
 
-In the CI run pinned to two cores below, the specification rows of signoff/faltrim.toml
-took 43 minutes 10 seconds and its planted faults 6 minutes 10 seconds.
+In the CI run pinned to two cores below, of commit 1131763, the specification rows of
+signoff/faltrim.toml took 28 minutes 22 seconds and its planted faults 3 minutes 51 seconds.
 
 ## Model and trim yield
 
@@ -177,13 +177,12 @@ make setup test
 
 CI (`.ci/run`) installs the Python packages, writes every GDS and the macro's LEF, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone with
-an empty HOME, the whole of it took 54 minutes 6 seconds. That run was of commit 5c3d955.
-The one later commit that changes code, de83891, only restates which netlists count as the
-macro and shares the layout tests' fixture, and a fresh clone of it passed .ci/run unpinned
-on eight cores in 18 minutes 12 seconds. It was not timed on two cores. Drawing the start-up, the mirror and the
-generator first took the same run to 75 minutes 51 seconds. The model bench, the release
-deck and the start-up bench were then made quicker without touching a row, as
+signoff/pending. Pinned to two cores (`taskset -c 0,1 bash .ci/run`) on a fresh clone of
+commit 1131763 with an empty HOME, the whole of it took 35 minutes 42 seconds, with the same
+verdicts as before. An earlier timed run, of commit 5c3d955 before the last change to code,
+took 54 minutes 6 seconds, and we plan against that larger figure. Drawing the start-up, the
+mirror and the generator first took the same run to 75 minutes 51 seconds. The model bench,
+the release deck and the start-up bench were then made quicker without touching a row, as
 doc/design_notes.rst records under CI ran past an hour again.
 
 ## Files
